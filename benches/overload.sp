@@ -1,0 +1,52 @@
+rumapdfront overload: large APD pulses
+* ----------------------------------------------------------------------------
+* overload.sp   1 mA and 5 mA pulses of 20 ns, peak of sum and recovery
+* ----------------------------------------------------------------------------
+.include spice/rumapdfront.spice
+.include benches/harness.spice
+
+.param i_peak = 1m
+
+vpd   pds 0 0
+iapd  0 apd pwl(0 0 50n 0 51n {i_peak} 70n {i_peak} 71n 0)
+xapd  apd 0 apd_model
+xtb   apd outp outn pds vdd vcm 0 testbed
+
+.control
+let levels = (1m, 5m)
+let run = 0
+while run < 2
+  let level = levels[run]
+  let ma = level*1e3
+  alterparam i_peak = $&level
+  reset
+  save outp outn xtb.xdut.summ vdd
+  tran 50p 1u
+  let vdiff = v(outp) - v(outn)
+  meas tran v_base avg vdiff from=30n to=50n
+  meas tran v_end avg vdiff from=0.95u to=1u
+  meas tran sum_peak max v(xtb.xdut.summ) from=50n to=200n
+  meas tran vdd_v find v(vdd) at=1u
+  let band_hi = v_base + 2m
+  let band_lo = v_base - 2m
+  let t_hi = 71n
+  let t_lo = 71n
+  meas tran t_hi when vdiff=band_hi cross=last
+  meas tran t_lo when vdiff=band_lo cross=last
+  let t_back = t_hi
+  if t_lo > t_hi
+    let t_back = t_lo
+  end
+  let recovery_ns = (t_back - 71n)*1e9
+  let margin_v = vdd_v - sum_peak
+  echo "sum_peak_v_$&ma""ma = $&sum_peak"
+  echo "sum_margin_v_$&ma""ma = $&margin_v"
+  if abs(v_end - v_base) < 2m
+    echo "recovery_ns_$&ma""ma = $&recovery_ns"
+  else
+    echo "error: $&ma mA: vdiff has not come back within 1 us"
+  end
+  let run = run + 1
+end
+.endc
+.end

@@ -1,0 +1,144 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# trim.tcl   trim code search at tt, held at this corner
+# ----------------------------------------------------------------------------
+set root [pwd]
+source [file join $root tcl measure.tcl]
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc slurp {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc spit {path text} {
+    set f [open $path w]
+    puts $f $text
+    close $f
+}
+
+# ---- deck ------------------------------------------------------------------------------
+# Device currents of the input stages, through the tia's first input unit
+# (every unit carries the same current).
+set units    8
+set nominal  [expr {$units*50e-6}]
+set probes {
+    main    @n.xtb.xdut.xcore.xpair.xmain.xmin1.nsg13_lv_nmos[ids]
+    replica @n.xtb.xdut.xcore.xpair.xrepl.xmin1.nsg13_lv_nmos[ids]
+}
+
+proc deck {title header codes} {
+    global root netlist probes units
+    set probe_lines {}
+    foreach {name vector} $probes {
+        append probe_lines "  let i_$name = $units*$vector\n"
+        append probe_lines "  echo \"result current_$name \$&i_$name\"\n"
+    }
+    return "$title
+$header
+.include $netlist
+.include $root/spice/rumapdfront.spice
+.include $root/benches/harness.spice
+
+vpd  pds 0 0
+iapd 0 apd dc 0
+xapd apd 0 apd_model
+xtb  apd outp outn pds vdd vcm 0 testbed
+.nodeset v(xtb.xdut.xcore.rdy)=\{vdd\}
+
+.control
+foreach k $codes
+  alterparam code = \$k
+  reset
+  op
+  let offset = v(outp) - v(outn)
+  let rdy_v = v(xtb.xdut.xcore.rdy)
+  let vdd_v = v(vdd)
+  echo \"result offset \$k \$&offset\"
+  echo \"result rdy \$&rdy_v\"
+  echo \"result vdd \$&vdd_v\"
+$probe_lines
+end
+.endc
+.end"
+}
+
+proc simulate {folder deckText} {
+    file mkdir $folder
+    spit [file join $folder deck.sp] $deckText
+    spit [file join $folder .spiceinit] [join [list \
+        "set num_threads=1" \
+        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'" \
+        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'" \
+        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'" \
+        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'"] \n]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp 2>@1} log]
+    cd $here
+    spit [file join $folder ngspice.log] $log
+    if {$failed} {
+        error "ngspice failed in $folder: [lindex [split $log \n] end]"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "ngspice reported in $folder: $line"
+        }
+    }
+    return [measure::results $log {offset rdy vdd current_main current_replica}]
+}
+
+# Pairs each code with its offset and checks that every solve was awake.
+proc offsets {results tolerance} {
+    global nominal
+    set table [dict create]
+    set rdys     [dict get $results rdy]
+    set vdds     [dict get $results vdd]
+    set mains    [dict get $results current_main]
+    set replicas [dict get $results current_replica]
+    set index 0
+    foreach entry [dict get $results offset] {
+        lassign $entry code offset
+        measure::check_alive [lindex $rdys $index 0] [lindex $vdds $index 0] \
+            [list main [lindex $mains $index 0] replica [lindex $replicas $index 0]] \
+            $nominal $tolerance
+        dict set table [expr {int($code)}] $offset
+        incr index
+    }
+    return $table
+}
+
+# ---- run -----------------------------------------------------------------------------------
+set header  [slurp [need SIGNOFF_HEADER]]
+set netlist [need SIGNOFF_NETLIST]
+set dir     [need SIGNOFF_DIR]
+set corners [measure::corner [slurp [file join $root signoff rumapdfront.limits.toml]] tt]
+set ttHeader [measure::tt_header $header $corners]
+
+set all {}
+for {set k -15} {$k <= 15} {incr k} {
+    lappend all $k
+}
+set search [offsets [simulate [file join $dir search] \
+    [deck "trim search at tt" $ttHeader $all]] 0.3]
+set code [measure::best_code $search]
+
+set held [offsets [simulate [file join $dir held] \
+    [deck "trim held at [need SIGNOFF_CORNER]" $header [lsort -unique -integer [list 0 -8 8 $code]]]] 0.3]
+
+set stepTt   [expr {([dict get $search 8] - [dict get $search -8])/16.0}]
+set stepHere [expr {([dict get $held 8] - [dict get $held -8])/16.0}]
+puts "code = $code"
+puts "offset_raw_mv = [format %.4f [expr {[dict get $held 0]*1e3}]]"
+puts "offset_mv = [format %.4f [expr {abs([dict get $held $code])*1e3}]]"
+puts "step_mv = [format %.4f [expr {$stepHere*1e3}]]"
+puts "step_ratio = [format %.4f [expr {$stepHere/$stepTt}]]"
+puts "raw_drift_mv = [format %.4f [expr {([dict get $held 0] - [dict get $search 0])*1e3}]]"
