@@ -1,0 +1,139 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review findings and where they are covered
+.. ----------------------------------------------------------------------------
+
+=====================================
+rumapdfront design review
+=====================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. They worked concrete cases by hand and
+checked their findings with a small-signal nodal model of the single
+stage. Each finding below is kept with its failing case, its severity,
+the fix taken into the design and the test or run of this project that
+covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Op-amp formulas gave Cf of 0.5 to 0.6 pF. For this single stage the
+       Rf Cf pole alone is then 85 to 102 MHz at ss_hot, and the model gives
+       90 MHz with Q 0.4.
+     - blocks bandwidth
+     - Sized with the two-node expressions of the architecture, section 4.
+       Cf about 0.3 pF.
+     - ``ac`` at ss_hot (row bandwidth); ``make cf_sweep`` at tt and ss_hot
+       prints bandwidth and fitted Q against added Cf.
+   * - 2
+     - Zt budgeted as Rf T/(1+T) instead of (Rf - 1/gm) T/(1+T). With
+       Rf = 2.55 kohm the ff_cold value is 66.3 dBohm.
+     - blocks transimpedance
+     - Rf about 2.75 kohm with gm Rf held by the constant-gm bias. The DAC
+       unit is 1 mV / Zt.
+     - ``ac`` at ff_cold and ff_hot (row transimpedance); ``ac`` prints
+       ``gm_rf`` from the operating point.
+   * - 3
+     - R_Q = 70 ohm puts its pole at 2.3 GHz, only 5 to 7 times the loop
+       crossover, and moves the phase margin by 6 to 10 deg.
+     - blocks rq_phase_margin_shift and rq_pole_ratio
+     - R_Q about 20 ohm of wide rppd.
+     - ``loop`` prints ``pm_shift_deg`` at every corner; ``make rq_sweep``
+       sweeps the series resistance at ``apd``. rq_pole_ratio waits for the
+       model bench (pending).
+   * - 4
+     - An input pair of 5 um2 gives an offset sigma of 2.6 to 3.3 mV, codes
+       up to 9 and a trimmed residual of 1.5 to 1.8 mV.
+     - risks offset_trimmed
+     - Input devices and loads of 20 um2 or more each, as repeated units.
+       Trim reference I_T = V_T / R_T so the step holds over corners.
+     - ``trim`` at 12 samples and five corners prints ``code``,
+       ``step_ratio`` to tt and ``raw_drift_mv``.
+   * - 5
+     - The drawn pair tied ``fb`` to ``out`` inside, which leaves no place for
+       the loop probe or the R_Q bypass once extracted.
+     - risks the phase-margin rows once drawn
+     - ``tia_pair`` brings out fbp, fbn and the main summing node. The macro
+       ties fb to out.
+     - ``loop`` runs on ``rumapdfront_core`` with the probes at fbp and fbn.
+       The run on the extracted pair waits for the layout (pending).
+   * - 6
+     - With code 0 and no light, a channel that never wakes meets the
+       wake-up row, because hold keeps vdiff at 0.
+     - risks wakeup
+     - ``wake`` runs at code +15 and -15 with 10 uA on ``apd`` and prints no
+       figure unless the final vdiff is within 20 % of the level that the
+       same circuit solves to awake.
+     - planted faults ``startup_removed`` and ``rdy_low`` must fail
+       spec:wakeup.
+   * - 7
+     - An operating point in the generator's zero-current state holds both
+       outputs at vcm, and every code then reads 0 mV.
+     - risks offset_trimmed
+     - The trim command exits non-zero unless rdy is high and each tia draws
+       its nominal current within 30 %. Operating points start from a
+       .nodeset on the bias.
+     - planted fault ``rdy_low`` must fail spec:offset_trimmed; tcltest
+       cases ``alive-*`` and ``best-*``.
+   * - 8
+     - The trim row as 60 transients of the whole macro costs 26 to 79
+       minutes on 8 cores.
+     - minor (CI time)
+     - DC solves with alterparam in one ngspice process a search; nothing
+       is cached.
+     - CI time in the README.
+   * - 9
+     - Nothing limits ``sum`` in active mode, so 1 mA drives it to about
+       1.9 V, above vdd.
+     - minor (reliability)
+     - An active-mode clamp on ``sum``, off in the linear range.
+     - ``make overload`` prints the peak of ``sum`` and the recovery time at
+       1 and 5 mA.
+   * - 10
+     - Between PD release and rdy the amplifiers are biased while their
+       nodes are held at vcm, so up to a milliampere flows from vcm.
+     - minor
+     - While hold is high the load and cascode gates are cut from the bias
+       and pulled to the rails.
+     - ``wake`` prints ``vcm_peak_ua`` with a 1 kohm vcm source.
+
+The reviewers also found sound: the ctrl equations and the trim sign,
+the active power, the power-down current from the kit's leakage figures,
+the R_PD offset, the noise estimate, DAC compliance at code +/-15 and
+1.08 V, and the choice of the code at tt held at another corner. That one
+seed draws the same mismatch at tt and at another corner is shown by the
+tcltest case ``seed-same-draw``.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification gave the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Transimpedance and bandwidth are binding on the extracted layout, but
+       the configuration of kind models judges them on schematics. A drawn
+       pair that loses bandwidth in its wiring would still pass.
+     - blocks a release once drawn
+     - The drawn ``tia_pair`` gets a configuration of kind analog that runs
+       ``ac`` with the extracted pair inside the whole channel and holds
+       zt_dbohm and bw_mhz at all five corners.
+     - Not built yet: the pair is not drawn. The rule is kept in the pending
+       row ``tia_pair_layout``.
