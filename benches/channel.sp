@@ -16,7 +16,7 @@ xtb   apd outp outn pds vdd vcm 0 testbed
 * a code of +5 exercises the trim path; the pulse height does not depend on it
 alterparam code = 5
 reset
-save outp outn xtb.xdut.xcore.rdy
+save outp outn vdd xtb.xdut.xcore.rdy
 tran 0.2n 2.2u
 let rdy_v = v(xtb.xdut.xcore.rdy)
 let vdiff = v(outp) - v(outn)

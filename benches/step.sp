@@ -11,7 +11,7 @@ xapd  apd 0 apd_model
 xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
-save outp outn xtb.xdut.xcore.rdy
+save outp outn vdd xtb.xdut.xcore.rdy
 tran 20p 120n
 let rdy_v = v(xtb.xdut.xcore.rdy)
 if rdy_v[0] < v(vdd)[0]/2
@@ -24,7 +24,10 @@ meas tran v_final avg vdiff from=100n to=120n
 meas tran v_min min vdiff from=20n to=120n
 let swing = v_base - v_final
 if swing > 5m
-  let overshoot_pct = max(0, (v_final - v_min)/swing*100)
+  let overshoot_pct = (v_final - v_min)/swing*100
+  if overshoot_pct < 0
+    let overshoot_pct = 0
+  end
   echo "overshoot_pct = $&overshoot_pct"
 else
   echo "error: the step moved vdiff by only $&swing V"
