@@ -81,7 +81,7 @@ let ph = 180/pi*cph(t)
 meas ac fc when vdb(t)=0 fall=1
 meas ac ph_c find ph at=fc
 let pm_bypass_deg = 180 + ph_c
-let pm_shift_deg = abs(pm_main_deg - pm_bypass_deg)
+let pm_shift_deg = abs(ac2.pm_main_deg - pm_bypass_deg)
 echo "pm_bypass_deg = $&pm_bypass_deg"
 echo "pm_shift_deg = $&pm_shift_deg"
 

@@ -28,12 +28,12 @@ else
   echo "active_mw = $&active_mw"
 end
 
-* power-down: the leakage settles slowly, so average late
+* power-down, from its own operating point
 alterparam pd_level = 1
 reset
-tran 2n 4u
+tran 1n 300n
 let isup = -i(v.xtb.vsup)
-meas tran i_avg avg isup from=3u to=4u
+meas tran i_avg avg isup from=200n to=300n
 let pd_ua = i_avg*1e6
 echo "pd_ua = $&pd_ua"
 .endc

@@ -26,11 +26,13 @@ proc spit {path text} {
 }
 
 # ---- deck ------------------------------------------------------------------------------
-# Device currents of the input stages, through the tia's first input unit
-# (every unit carries the same current).
-set units    8
-set nominal  [expr {$units*50e-6}]
+# Each tia input unit should carry the bias unit current I_U, which the
+# P unit diode of the generator sets, so the nominal tia current is taken at
+# this corner's bias. A bias below a tenth of its design value is dead.
+set units      8
+set unitDesign 50e-6
 set probes {
+    bias    @n.xtb.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids]
     main    @n.xtb.xdut.xcore.xpair.xmain.xmin1.nsg13_lv_nmos[ids]
     replica @n.xtb.xdut.xcore.xpair.xrepl.xmin1.nsg13_lv_nmos[ids]
 }
@@ -39,7 +41,7 @@ proc deck {title header codes} {
     global root netlist probes units
     set probe_lines {}
     foreach {name vector} $probes {
-        append probe_lines "  let i_$name = $units*$vector\n"
+        append probe_lines "  let i_$name = abs($units*$vector)\n"
         append probe_lines "  echo \"result current_$name \$&i_$name\"\n"
     }
     return "$title
@@ -52,7 +54,7 @@ vpd  pds 0 0
 iapd 0 apd dc 0
 xapd apd 0 apd_model
 xtb  apd outp outn pds vdd vcm 0 testbed
-.nodeset v(xtb.xdut.xcore.rdy)=\{vdd\}
+.nodeset v(xtb.xdut.xcore.vbp)=\{vdd/2\} v(xtb.xdut.xcore.rdy)=\{vdd\}
 
 .control
 foreach k $codes
@@ -62,6 +64,10 @@ foreach k $codes
   let offset = v(outp) - v(outn)
   let rdy_v = v(xtb.xdut.xcore.rdy)
   let vdd_v = v(vdd)
+  if rdy_v < vdd_v/2
+    echo \"error: rdy is low at code \$k\"
+    quit 1
+  end
   echo \"result offset \$k \$&offset\"
   echo \"result rdy \$&rdy_v\"
   echo \"result vdd \$&vdd_v\"
@@ -93,20 +99,25 @@ proc simulate {folder deckText} {
             error "ngspice reported in $folder: $line"
         }
     }
-    return [measure::results $log {offset rdy vdd current_main current_replica}]
+    return [measure::results $log {offset rdy vdd current_bias current_main current_replica}]
 }
 
 # Pairs each code with its offset and checks that every solve was awake.
 proc offsets {results tolerance} {
-    global nominal
+    global unitDesign units
     set table [dict create]
     set rdys     [dict get $results rdy]
     set vdds     [dict get $results vdd]
     set mains    [dict get $results current_main]
     set replicas [dict get $results current_replica]
+    set biases   [dict get $results current_bias]
     set index 0
     foreach entry [dict get $results offset] {
         lassign $entry code offset
+        set nominal [lindex $biases $index 0]
+        if {$nominal < 0.1*$units*$unitDesign} {
+            error "the bias is dead: [format %.2f [expr {$nominal/$units*1e6}]] uA a unit"
+        }
         measure::check_alive [lindex $rdys $index 0] [lindex $vdds $index 0] \
             [list main [lindex $mains $index 0] replica [lindex $replicas $index 0]] \
             $nominal $tolerance

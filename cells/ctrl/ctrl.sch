@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {ctrl.sch  power-down, hold and trim enable logic} -500 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -500 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -500 -270 0 0 {name=p1 lab=vss}
 C {ipin.sym} -500 -240 0 0 {name=p2 lab=pd}

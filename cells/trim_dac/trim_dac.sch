@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {trim_dac.sch  sign-magnitude current trim DAC} -600 -560 0 0 0.25 0.25 {}
 C {opin.sym} -600 -400 0 0 {name=p0 lab=out}
 C {ipin.sym} -600 -370 0 0 {name=p1 lab=vbtp}
 C {ipin.sym} -600 -340 0 0 {name=p2 lab=vbtn}
