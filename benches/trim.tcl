@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 set root [pwd]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl ngspice.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -17,12 +18,6 @@ proc slurp {path} {
     set text [read $f]
     close $f
     return $text
-}
-
-proc spit {path text} {
-    set f [open $path w]
-    puts $f $text
-    close $f
 }
 
 # ---- deck ------------------------------------------------------------------------------
@@ -78,27 +73,7 @@ end
 }
 
 proc simulate {folder deckText} {
-    file mkdir $folder
-    spit [file join $folder deck.sp] $deckText
-    spit [file join $folder .spiceinit] [join [list \
-        "set num_threads=1" \
-        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'" \
-        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'" \
-        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'" \
-        "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'"] \n]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp 2>@1} log]
-    cd $here
-    spit [file join $folder ngspice.log] $log
-    if {$failed} {
-        error "ngspice failed in $folder: [lindex [split $log \n] end]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice reported in $folder: $line"
-        }
-    }
+    set log [ngspice::run $folder $deckText]
     return [measure::results $log {offset rdy vdd current_bias current_main current_replica}]
 }
 

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# ngspice.tcl   runs one ngspice batch job in a folder of its own
+# ----------------------------------------------------------------------------
+package require Tcl 8.6
+package provide rumap_ngspice 1.0
+
+namespace eval ::ngspice {}
+
+proc ::ngspice::write {path text} {
+    set f [open $path w]
+    puts $f $text
+    close $f
+}
+
+# Writes deck.sp and a .spiceinit that loads the kit's compact models, runs
+# ngspice on one thread and returns its log. A non-zero exit or any error
+# line in the log is an error.
+proc ::ngspice::run {folder deckText} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    file mkdir $folder
+    write [file join $folder deck.sp] $deckText
+    set init [list "set num_threads=1"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend init "osdi '[file join $osdi $model.osdi]'"
+    }
+    write [file join $folder .spiceinit] [join $init \n]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp 2>@1} log]
+    cd $here
+    write [file join $folder ngspice.log] $log
+    if {$failed} {
+        error "ngspice failed in $folder: [lindex [split $log \n] end]"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "ngspice reported in $folder: $line"
+        }
+    }
+    return $log
+}
