@@ -8,6 +8,7 @@ export PDK = ihp-sg13g2
 CELLS    = cgm_bias tia trim_dac ctrl
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   = signoff/rumapdfront.toml
+SWEEPS   = benches/sweeps.toml
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 
@@ -50,8 +51,9 @@ check: test signoff
 sweeps: rq_sweep overload cf_sweep
 
 rq_sweep overload cf_sweep: netlists
-	signoff sim $(CONFIG) $@ --corner tt | tee doc/runs/$@_tt.txt
-	signoff sim $(CONFIG) $@ --corner ss_hot | tee doc/runs/$@_ss_hot.txt
+	@mkdir -p doc/runs
+	signoff sim $(SWEEPS) $@ --corner tt | tee doc/runs/$@_tt.txt
+	signoff sim $(SWEEPS) $@ --corner ss_hot | tee doc/runs/$@_ss_hot.txt
 
 clean:
 	rm -rf build spec

@@ -24,10 +24,10 @@ xdut  apd summ outp outn outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd 0
 +     rumapdfront_core
 
 .control
-let values = (1e-18, 50f, 100f, 150f, 200f)
+compose clist values 1e-18 50f 100f 150f 200f
 let run = 0
-while run < length(values)
-  let c = values[run]
+while run < length(clist)
+  let c = clist[run]
   let c_ff = floor(c*1e15)
   alterparam cf_add = $&c
   reset

@@ -13,7 +13,7 @@ xapd  apd 0 apd_model
 xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
-let levels = (1m, 5m)
+compose levels values 1m 5m
 let run = 0
 while run < 2
   let level = levels[run]

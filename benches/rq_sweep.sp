@@ -17,10 +17,10 @@ rext  diode apd {rext}
 xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
-let values = (0.001, 20, 50, 100, 200, 400, 800)
+compose rlist values 0.001 20 50 100 200 400 800
 let run = 0
-while run < length(values)
-  let r = values[run]
+while run < length(rlist)
+  let r = rlist[run]
   let r_ohm = floor(r)
   alterparam rext = $&r
   reset

@@ -14,7 +14,7 @@ xapd  apd 0 apd_model
 xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
-let codes = (15, -15)
+compose codes values 15 -15
 let run = 0
 while run < 2
   let k = codes[run]

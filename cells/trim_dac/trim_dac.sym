@@ -7,10 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -120 -220 120 -220 {}
-L 4 120 -220 120 220 {}
-L 4 120 220 -120 220 {}
-L 4 -120 220 -120 -220 {}
+P 4 5 -120 -220 120 -220 120 220 -120 220 -120 -220 {}
 B 5 157.5 -2.5 162.5 2.5 {name=out dir=out}
 B 5 -162.5 -182.5 -157.5 -177.5 {name=vbtp dir=in}
 B 5 -162.5 -142.5 -157.5 -137.5 {name=vbtn dir=in}
@@ -50,5 +47,5 @@ L 4 0 -240 0 -220 {}
 T {vdd} 5 -215 0 0 0.15 0.15 {}
 L 4 0 240 0 220 {}
 T {vss} 5 203 0 0 0.15 0.15 {}
-T {@symname} -60 -10 0 0 0.25 0.25 {}
+T {@symname} -120 225 0 0 0.25 0.25 {}
 T {@name} 125 -250 0 0 0.2 0.2 {}

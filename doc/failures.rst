@@ -1,0 +1,59 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst   design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+==============================
+rumapdfront design failures
+==============================
+
+1 Failures and their fixes
+==========================
+
+Each failure below was met in simulation of the schematics while the first
+cut was built. It gives what was seen, its cause and the fix now in the
+design.
+
+1.1 Overload clamp could not sink 5 mA
+--------------------------------------
+
+A diode-connected NMOS from ``sum`` to ``out``, in parallel with Rf, was
+the first clamp. At 5 mA into ``apd`` the cascodes limited the current that
+``out`` could sink, ``out`` rose to 1.25 V and ``sum`` reached 2.2 V, above
+vdd. The clamp is now a wide PMOS from ``sum`` to vss with its gate at
+``out``. It is off while ``sum`` and ``out`` sit at the same DC level and
+conducts once ``out`` falls, which holds ``sum`` below 1 V at 5 mA at every
+corner. Its overlap capacitance acts as part of Cf, so Cf was reduced to
+keep Q near 0.5.
+
+1.2 Amplifier output steered its own bias gates
+-----------------------------------------------
+
+With the load and cascode gates behind the series switches that cut them in
+power-down, ``out`` coupled into the high-impedance gates through Cgd. The
+bandwidth at tt fell to 141 MHz with 2.3 % overshoot. Decoupling
+capacitors were added on both gates.
+
+1.3 Power-down leakage of the bias core
+---------------------------------------
+
+The first bias core leaked 0.78 uA from vdd at ff_hot in power-down through
+its off devices, a large share of the 2 uA limit for the whole macro. Two
+stacked NMOS switches in the drain of the four-unit side cut that path, and
+the block now leaks about 0.1 uA at ff_hot.
+
+1.4 Floating start-up node in power-down
+----------------------------------------
+
+At ff_cold the power-down transient of the bias stopped with "timestep too
+small". The start-up kick node floated in power-down. It is now clamped to
+vss while bias_en is low.
+
+1.5 Trim sink side too inaccurate without a cascode
+---------------------------------------------------
+
+The NMOS sink units of the trim DAC have a low output resistance (0.14 uS
+at tt), so without a cascode the sink steps were 6 to 14 % of full scale off
+their ideal value, depending on the level of the replica's summing node.
+Each sink unit now has a cascode whose gate sits one diode above the
+reference diode, and the sink side is within 1.3 % of full scale at every
+corner.
