@@ -32,13 +32,65 @@ set probes {
     replica @n.xtb.xdut.xcore.xpair.xrepl.xmin1.nsg13_lv_nmos[ids]
 }
 
-proc deck {title header codes} {
-    global root netlist probes units
-    set probe_lines {}
+# One DC solve at the code held in the vector kv, with its results
+proc solve {} {
+    global probes units
+    set text "  alterparam code = \$&kv
+  reset
+  op
+  let offset = v(outp) - v(outn)
+  let rdy_v = v(xtb.xdut.xcore.rdy)
+  let vdd_v = v(vdd)
+  if rdy_v < vdd_v/2
+    echo \"error: rdy is low at code \$&kv\"
+    quit 1
+  end
+  echo \"result offset \$&kv \$&offset\"
+  echo \"result rdy \$&rdy_v\"
+  echo \"result vdd \$&vdd_v\"
+"
     foreach {name vector} $probes {
-        append probe_lines "  let i_$name = abs($units*$vector)\n"
-        append probe_lines "  echo \"result current_$name \$&i_$name\"\n"
+        append text "  let i_$name = abs($units*$vector)\n"
+        append text "  echo \"result current_$name \$&i_$name\"\n"
     }
+    return $text
+}
+
+# Solves codes 0, +8 and -8, then the three codes around the code that
+# they point to. Every solve is echoed; the choice is made in Tcl. Each op
+# opens a plot of its own, so the offsets are carried in shell variables.
+proc search_script {} {
+    set text ""
+    foreach {code name} {0 zero 8 up -8 down} {
+        append text "  let kv = $code\n[solve]  set offset_$name = \"\$&offset\"\n"
+    }
+    append text "  let step = ((\$offset_up) - (\$offset_down))/16
+  let estimate = floor(-(\$offset_zero)/step + 0.5)
+  if estimate > 14
+    let estimate = 14
+  end
+  if estimate < -14
+    let estimate = -14
+  end
+  set estimate = \"\$&estimate\"
+"
+    foreach shift {-1 0 1} {
+        append text "  let kv = (\$estimate) + ($shift)\n[solve]"
+    }
+    return $text
+}
+
+# Solves each code of a list
+proc list_script {codes} {
+    set text ""
+    foreach code $codes {
+        append text "  let kv = $code\n[solve]"
+    }
+    return $text
+}
+
+proc deck {title header script} {
+    global root netlist
     return "$title
 $header
 .include $netlist
@@ -52,22 +104,7 @@ xtb  apd outp outn pds vdd vcm 0 testbed
 .nodeset v(xtb.xdut.xcore.vbp)=\{vdd/2\} v(xtb.xdut.xcore.rdy)=\{vdd\}
 
 .control
-foreach k $codes
-  alterparam code = \$k
-  reset
-  op
-  let offset = v(outp) - v(outn)
-  let rdy_v = v(xtb.xdut.xcore.rdy)
-  let vdd_v = v(vdd)
-  if rdy_v < vdd_v/2
-    echo \"error: rdy is low at code \$k\"
-    quit 1
-  end
-  echo \"result offset \$k \$&offset\"
-  echo \"result rdy \$&rdy_v\"
-  echo \"result vdd \$&vdd_v\"
-$probe_lines
-end
+$script
 .endc
 .end"
 }
@@ -109,16 +146,13 @@ set dir     [need SIGNOFF_DIR]
 set corners [measure::corner [slurp [file join $root signoff rumapdfront.limits.toml]] tt]
 set ttHeader [measure::tt_header $header $corners]
 
-set all {}
-for {set k -15} {$k <= 15} {incr k} {
-    lappend all $k
-}
 set search [offsets [simulate [file join $dir search] \
-    [deck "trim search at tt" $ttHeader $all]] 0.3]
+    [deck "trim search at tt" $ttHeader [search_script]]] 0.3]
 set code [measure::best_code $search]
 
 set held [offsets [simulate [file join $dir held] \
-    [deck "trim held at [need SIGNOFF_CORNER]" $header [lsort -unique -integer [list 0 -8 8 $code]]]] 0.3]
+    [deck "trim held at [need SIGNOFF_CORNER]" $header \
+        [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] 0.3]
 
 set stepTt   [expr {([dict get $search 8] - [dict get $search -8])/16.0}]
 set stepHere [expr {([dict get $held 8] - [dict get $held -8])/16.0}]
