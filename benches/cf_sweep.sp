@@ -2,8 +2,9 @@ rumapdfront cf_sweep: bandwidth and Q against feedback capacitance
 * ----------------------------------------------------------------------------
 * cf_sweep.sp   added capacitance across the main Rf and Cf
 * ----------------------------------------------------------------------------
-* Q is read from the closed-loop response: at the frequency where its phase
-* has turned by 90 deg, |Zt| over its midband value is Q of the pair.
+* Q and f0 of a two-pole fit through the -3 dB and -10 dB points of |Zt|.
+* With x = f/f0, 1/|H|^2 = 1 + (1/Q^2 - 2) x^2 + x^4, which is linear in
+* b = (1/Q^2 - 2)/f0^2 and c = 1/f0^4.
 .include spice/rumapdfront.spice
 .include benches/harness.spice
 
@@ -34,17 +35,20 @@ while run < length(clist)
   ac dec 100 100k 3g
   let zt = v(outp) - v(outn)
   let zmag = mag(zt)
-  let ph = 180/pi*cph(zt)
   meas ac zt_1meg find zmag at=1meg
-  meas ac ph_1meg find ph at=1meg
   let zt_ref = zt_1meg/sqrt(2)
-  let ph_ref = ph_1meg - 90
+  let zt_ten = zt_1meg/sqrt(10)
   meas ac f3db when zmag=zt_ref fall=last
-  meas ac f90 when ph=ph_ref cross=1
-  meas ac z90 find zmag at=f90
+  meas ac f10db when zmag=zt_ten fall=last
+  let ratio = (f10db/f3db)^2
+  let c4 = (9 - ratio)/(f10db^4 - f3db^2*f10db^2)
+  let b2 = (1 - c4*f3db^4)/f3db^2
+  let f0 = c4^(-0.25)
+  let q = 1/sqrt(b2*f0^2 + 2)
   let bw_mhz = f3db/1e6
-  let q = z90/zt_1meg
+  let f0_mhz = f0/1e6
   echo "bw_mhz_cf$&c_ff = $&bw_mhz"
+  echo "f0_mhz_cf$&c_ff = $&f0_mhz"
   echo "q_cf$&c_ff = $&q"
   let run = run + 1
 end

@@ -17,7 +17,10 @@ rext  diode apd {rext}
 xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
-compose rlist values 0.001 20 50 100 200 400 800
+compose rlist values 0.001 20 50 100 200 400 800 1200 1600
+let bw_last = 0
+let r_last = 0
+let rext_max_ohm = -1
 let run = 0
 while run < length(rlist)
   let r = rlist[run]
@@ -31,6 +34,15 @@ while run < length(rlist)
   meas ac f3db when zt=zt_ref fall=last
   let bw_mhz = f3db/1e6
   echo "bw_mhz_r$&r_ohm = $&bw_mhz"
+  if bw_mhz < 100
+    if rext_max_ohm < 0
+      if run > 0
+        let rext_max_ohm = r_last + (r - r_last)*(bw_last - 100)/(bw_last - bw_mhz)
+      end
+    end
+  end
+  let bw_last = bw_mhz
+  let r_last = r
   tran 20p 120n
   let vdiff = v(outp) - v(outn)
   meas tran v_base avg vdiff from=10n to=20n
@@ -46,6 +58,12 @@ while run < length(rlist)
   echo "overshoot_pct_r$&r_ohm = $&overshoot_pct"
   echo "rise_ns_r$&r_ohm = $&rise_ns"
   let run = run + 1
+end
+* the largest external resistance that keeps 100 MHz, by linear interpolation
+if rext_max_ohm > 0
+  echo "rext_max_ohm = $&rext_max_ohm"
+else
+  echo "error: the bandwidth stays above 100 MHz over the whole sweep or fails at once"
 end
 .endc
 .end

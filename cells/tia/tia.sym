@@ -7,39 +7,39 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 220 {}
-L 4 -100 0 -80 0 {}
-T {apd} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=apd dir=in}
-L 4 -100 20 -80 20 {}
-T {sum} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=sum dir=inout}
-L 4 -100 40 -80 40 {}
-T {out} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=out dir=out}
-L 4 -100 60 -80 60 {}
-T {fb} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=fb dir=inout}
-L 4 -100 80 -80 80 {}
-T {vbp} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vbp dir=in}
-L 4 -100 100 -80 100 {}
-T {vbc} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vbc dir=in}
-L 4 80 0 100 0 {}
-T {hold} 75 -6 0 1 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=hold dir=in}
-L 4 80 20 100 20 {}
-T {hold_b} 75 14 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=hold_b dir=in}
-L 4 80 40 100 40 {}
-T {vcm} 75 34 0 1 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=vcm dir=in}
-L 4 80 60 100 60 {}
-T {vdd} 75 54 0 1 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout}
-L 4 80 80 100 80 {}
-T {vss} 75 74 0 1 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
-T {@symname} -30 230 0 0 0.2 0.2 {}
-T {@name} -30 -35 0 0 0.2 0.2 {}
+P 4 5 -120 -180 120 -180 120 180 -120 180 -120 -180 {}
+B 5 -162.5 -142.5 -157.5 -137.5 {name=apd dir=in}
+B 5 -162.5 -102.5 -157.5 -97.5 {name=sum dir=inout}
+B 5 157.5 -2.5 162.5 2.5 {name=out dir=out}
+B 5 -162.5 -62.5 -157.5 -57.5 {name=fb dir=inout}
+B 5 -162.5 -22.5 -157.5 -17.5 {name=vbp dir=in}
+B 5 -162.5 17.5 -157.5 22.5 {name=vbc dir=in}
+B 5 -162.5 57.5 -157.5 62.5 {name=hold dir=in}
+B 5 -162.5 97.5 -157.5 102.5 {name=hold_b dir=in}
+B 5 -162.5 137.5 -157.5 142.5 {name=vcm dir=in}
+B 5 -2.5 -202.5 2.5 -197.5 {name=vdd dir=inout}
+B 5 -2.5 197.5 2.5 202.5 {name=vss dir=inout}
+L 4 -160 -140 -120 -140 {}
+T {apd} -115 -146 0 0 0.15 0.15 {}
+L 4 -160 -100 -120 -100 {}
+T {sum} -115 -106 0 0 0.15 0.15 {}
+L 4 120 0 160 0 {}
+T {out} 115 -6 0 1 0.15 0.15 {}
+L 4 -160 -60 -120 -60 {}
+T {fb} -115 -66 0 0 0.15 0.15 {}
+L 4 -160 -20 -120 -20 {}
+T {vbp} -115 -26 0 0 0.15 0.15 {}
+L 4 -160 20 -120 20 {}
+T {vbc} -115 14 0 0 0.15 0.15 {}
+L 4 -160 60 -120 60 {}
+T {hold} -115 54 0 0 0.15 0.15 {}
+L 4 -160 100 -120 100 {}
+T {hold_b} -115 94 0 0 0.15 0.15 {}
+L 4 -160 140 -120 140 {}
+T {vcm} -115 134 0 0 0.15 0.15 {}
+L 4 0 -200 0 -180 {}
+T {vdd} 5 -175 0 0 0.15 0.15 {}
+L 4 0 200 0 180 {}
+T {vss} 5 163 0 0 0.15 0.15 {}
+T {@symname} -120 185 0 0 0.25 0.25 {}
+T {@name} 125 -210 0 0 0.2 0.2 {}
