@@ -65,6 +65,10 @@ proc search_script {} {
         append text "  let kv = $code\n[solve]  set offset_$name = \"\$&offset\"\n"
     }
     append text "  let step = ((\$offset_up) - (\$offset_down))/16
+  if abs(step) < 0.1m
+    echo \"error: the trim step is \$&step V, so the channel is held or dead\"
+    quit 1
+  end
   let estimate = floor(-(\$offset_zero)/step + 0.5)
   if estimate > 14
     let estimate = 14
