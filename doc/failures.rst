@@ -31,7 +31,10 @@ keep Q near 0.5.
 With the load and cascode gates behind the series switches that cut them in
 power-down, ``out`` coupled into the high-impedance gates through Cgd. The
 bandwidth at tt fell to 141 MHz with 2.3 % overshoot. Decoupling
-capacitors were added on both gates.
+capacitors of 1 pF were first added on both gates behind the switches,
+which caused the failure in 1.6. The gates are now held through wide
+switches (20 um, a pole near 2.3 GHz) by decoupling capacitors on the
+generator's side, 4 pF on vbp and 2 pF on vbc.
 
 1.3 Power-down leakage of the bias core
 ---------------------------------------
@@ -57,3 +60,29 @@ their ideal value, depending on the level of the replica's summing node.
 Each sink unit now has a cascode whose gate sits one diode above the
 reference diode, and the sink side is within 1.3 % of full scale at every
 corner.
+
+1.6 Relaxation oscillation of the bias at PD release
+----------------------------------------------------
+
+In the whole channel the bias did not settle after PD release. The
+transient crawled with picosecond steps, vbp swung between 0.6 and 0.9 V and
+vbc stayed near 0 V. In hold each tia pulls its load gate to vdd and its
+cascode gate to vss, and the 1 pF capacitors behind its gate switches were
+charged to those rails. At hold release they were switched onto vbp and
+vbc, vbp was dragged towards vdd, the core current collapsed and rdy, which
+compared the core current with a threshold and had no hysteresis, fell
+again. Hold returned and the cycle repeated. The generator alone, with
+plain capacitive loads, started in 50 ns. The decoupling was moved to the
+generator's side (see 1.2), and rdy now comes from a timer charged by four
+trim units that starts only once the core runs. It is latched, and only
+bias_en low clears it. The channel wakes in 0.11 to 0.28 us at the five
+corners (``wake``).
+
+1.7 Transient stop in power-down with rdy tied low
+--------------------------------------------------
+
+With rdy tied low (a planted fault), the power-down transient of ``wake``
+stopped at 0.28 ns with "timestep too small" on the logic supply. A shunt
+of 1 Tohm from every node to ground (``rshunt``) lets ngspice through. It
+adds about 1 pA a node, far below the power-down current, and is set for
+every bench.
