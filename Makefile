@@ -5,12 +5,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-CELLS    = cgm_bias tia trim_dac ctrl
-XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CONFIG   = signoff/rumapdfront.toml
-SWEEPS   = benches/sweeps.toml
-CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-NETLISTS = $(CELLS:%=build/cells/%.spice)
+CELLS         = cgm_bias tia trim_dac ctrl
+XSCHEMRC      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG        = signoff/rumapdfront.toml
+SWEEPS        = benches/sweeps.toml
+CONFIGS       = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLISTS      = $(CELLS:%=build/cells/%.spice)
+SWEEP_CORNERS = tt ss_hot
 
 .PHONY: all netlists channel test signoff check sweeps rq_sweep overload cf_sweep clean
 
@@ -52,8 +53,12 @@ sweeps: rq_sweep overload cf_sweep
 
 rq_sweep overload cf_sweep: netlists
 	@mkdir -p doc/runs
-	signoff sim $(SWEEPS) $@ --corner tt | tee doc/runs/$@_tt.txt
-	signoff sim $(SWEEPS) $@ --corner ss_hot | tee doc/runs/$@_ss_hot.txt
+	@for corner in $(SWEEP_CORNERS); do \
+	    record=doc/runs/$@_$$corner.txt; \
+	    signoff sim $(SWEEPS) $@ --corner $$corner > $$record || exit 1; \
+	    grep -E '^[a-z_0-9]+ += ' build/signoff/rumapdfront-sweeps.sim.$@/spec/$@/$$corner/run.log >> $$record || exit 1; \
+	    cat $$record; \
+	done
 
 clean:
 	rm -rf build spec

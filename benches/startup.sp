@@ -113,23 +113,33 @@ meas tran tsup when v(vdd)=vfull rise=1
 meas tran ifinal avg icore from=2.6u to=3u
 
 * I_U spans about 33 to 77 uA over the corners, so a window of 30 to 100 uA
-* separates a running core from a dead or partly started one.
-if ( tsup <= 0 ) | ( ifinal < 30u ) | ( ifinal > 100u )
-  echo "supply or core current out of range, no figure"
+* separates a running core from a dead or partly started one. A core that is
+* not running at the end has not started within the run, so the run's length
+* after the supply settled is printed as a lower bound, which fails the row.
+if tsup <= 0
+  echo "supply did not settle, no figure"
   quit 1
 end
-let ierr = abs(icore - ifinal)/ifinal
-meas tran tsettle when ierr=0.01 fall=last
-if ( tsettle <= tsup ) | ( tsettle > 2.5u )
-  echo "no valid settling time"
-  quit 1
+let start_us = (3u - tsup)*1e6
+let started = 1
+if ( ifinal < 30u ) | ( ifinal > 100u )
+  echo "core current out of range at the end: not started within the run"
+  let started = 0
 end
 meas tran rdyend find v(rdy) at=3u
 if rdyend < 0.9*vend
-  echo "rdy is low at the end, no figure"
-  quit 1
+  echo "rdy is low at the end: not started within the run"
+  let started = 0
 end
-let start_us = (tsettle - tsup)*1e6
+if started > 0
+  let ierr = abs(icore - ifinal)/ifinal
+  meas tran tsettle when ierr=0.01 fall=last
+  if ( tsettle > tsup ) & ( tsettle <= 2.5u )
+    let start_us = (tsettle - tsup)*1e6
+  else
+    echo "core current not settled within 1 % by 2.5 us"
+  end
+end
 echo "start_us = $&start_us"
 .endc
 .end

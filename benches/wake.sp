@@ -47,20 +47,23 @@ foreach k 15 -15
   let allowed = 0.2*abs(expected)
   let vcm_peak_ua = icm_peak*1e6
   echo "vcm_peak_ua = $&vcm_peak_ua"
+* A channel that is not live awake, or has not reached its awake level by the
+* end, has not woken within the run: the run's length after the release edge
+* is printed as a lower bound, which fails the row.
+  let wake_us = (2.2u - t_release)*1e6
   if expected > -3m
-    echo "error: code $k expected vdiff $&expected V is not a live channel"
+    echo "code $k: awake vdiff $&expected V is not a live channel"
   else
     if miss > allowed
-      echo "error: code $k final vdiff $&v_final V is not within 20 % of $&expected V"
+      echo "code $k: final vdiff $&v_final V is not within 20 % of $&expected V"
     else
       let wake_us = (t_out - t_release)*1e6
       if wake_us < 0
         echo "error: code $k vdiff settled before the release edge"
-      else
-        echo "wake_us = $&wake_us"
       end
     end
   end
+  echo "wake_us = $&wake_us"
 end
 .endc
 .end

@@ -70,9 +70,10 @@ covers it. No limit of the specification was eased.
      - With code 0 and no light, a channel that never wakes meets the
        wake-up row, because hold keeps vdiff at 0.
      - risks wakeup
-     - ``wake`` runs at code +15 and -15 with 10 uA on ``apd`` and prints no
-       figure unless the final vdiff is within 20 % of the level that the
-       same circuit solves to awake.
+     - ``wake`` runs at code +15 and -15 with 10 uA on ``apd``. Unless the
+       final vdiff is within 20 % of the level that the same circuit solves
+       to awake, it prints its run length after the release edge, which
+       fails the row.
      - planted faults ``startup_removed`` and ``rdy_low`` must fail
        spec:wakeup.
    * - 7
@@ -82,8 +83,9 @@ covers it. No limit of the specification was eased.
      - The trim command exits non-zero unless rdy is high and each tia draws
        its nominal current within 30 %. Operating points start from a
        .nodeset on the bias.
-     - planted fault ``rdy_low`` must fail spec:offset_trimmed; tcltest
-       cases ``alive-*`` and ``best-*``.
+     - tcltest cases ``alive-*`` and ``best-*``. A planted fault cannot
+       show it, because the command's exit on a held channel voids the run
+       rather than failing the row.
    * - 8
      - The trim row as 60 transients of the whole macro costs 26 to 79
        minutes on 8 cores.

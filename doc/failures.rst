@@ -86,3 +86,17 @@ stopped at 0.28 ns with "timestep too small" on the logic supply. A shunt
 of 1 Tohm from every node to ground (``rshunt``) lets ngspice through. It
 adds about 1 pA a node, far below the power-down current, and is set for
 every bench.
+
+1.8 Planted faults voided the runs instead of failing them
+----------------------------------------------------------
+
+The first whole run with the planted faults caught none of them. With rdy
+tied low or the start-up device left out, ``wake`` and ``startup`` stopped
+with an error, and a voided run does not count as a failing row. Both decks
+now print their run length after the release edge or the settled supply as
+a lower bound when the channel or the core is not running at the end, so
+the row fails on its figure (``startup`` at tt with the start-up device
+left out: 2.89 us). ``t_out`` of ``wake`` is listed as a measure that may
+find nothing. The trim command must exit non-zero when rdy is low, so a
+held channel cannot fail ``offset_trimmed`` on a figure, and rdy tied low
+is planted against ``wakeup`` alone.
