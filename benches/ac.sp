@@ -24,6 +24,7 @@ echo "gm_rf = $&gm_rf"
 
 ac dec 100 100k 3g
 let zt = mag(v(outp) - v(outn))
+wrdata ac_curve.dat zt
 meas ac zt_1meg find zt at=1meg
 let zt_ref = zt_1meg/sqrt(2)
 meas ac f3db when zt=zt_ref fall=last

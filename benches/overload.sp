@@ -39,12 +39,13 @@ while run < 2
   end
   let recovery_ns = (t_back - 71n)*1e9
   let margin_v = vdd_v - sum_peak
-  echo "sum_peak_v_$&ma""ma = $&sum_peak"
-  echo "sum_margin_v_$&ma""ma = $&margin_v"
+  set tag = "$&ma"
+  echo "sum_peak_v_{$tag}ma = $&sum_peak"
+  echo "sum_margin_v_{$tag}ma = $&margin_v"
   if abs(v_end - v_base) < 2m
-    echo "recovery_ns_$&ma""ma = $&recovery_ns"
+    echo "recovery_ns_{$tag}ma = $&recovery_ns"
   else
-    echo "error: $&ma mA: vdiff has not come back within 1 us"
+    echo "error: {$tag} mA: vdiff has not come back within 1 us"
   end
   let run = run + 1
 end

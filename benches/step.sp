@@ -19,6 +19,7 @@ if rdy_v[0] < v(vdd)[0]/2
   quit 1
 end
 let vdiff = v(outp) - v(outn)
+wrdata step_curve.dat vdiff
 meas tran v_base avg vdiff from=10n to=20n
 meas tran v_final avg vdiff from=100n to=120n
 meas tran v_min min vdiff from=20n to=120n

@@ -30,7 +30,40 @@ sg13_lv devices only.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table below is the row table (`spec/table.md`) of the whole
+`signoff run signoff/rumapdfront.toml` of 2026-12-25, copied unchanged. Its
+verdict was SIGNOFF OPEN. Every figure comes from the schematics, simulated
+with junction areas and estimated wire loads, since no layout has been
+drawn or extracted yet. The rows marked "not measured" have no bench yet and
+stand on the pending list, which CI prints with the reason for each.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| midband transimpedance, outp minus outn per APD current, with the on-chip R_Q | at least 66.5, at most 69.5 | 68.889 | dBohm | ss_hot | 67.126 | 68.889 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, with the on-chip R_Q | at least 100 | 148 | MHz | ss_hot | 148 | 220.07 | met on the schematic |
+| overshoot of the differential output for a 10 uA input step | at most 5 | 1.2127 | % | ff_hot | 0.74648 | 1.2127 | met on the schematic |
+| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.4922 | mV | ff_cold sample 2 | 0.0021 | 0.4922 | met on the schematic |
+| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.2828 | us | ss_hot | 0.11227 | 0.2828 | met on the schematic |
+| supply power, active, no light, trim code 0 | at most 7.2 | 1.1844 | mW | tt | 1.1844 | 1.1844 | met on the schematic |
+| vdd current with PD high | at most 2 | 0.21445 | uA | ff_hot | 0.21445 | 0.21445 | met on the schematic |
+| input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 48.462 | nA | tt | 48.462 | 48.462 | met on the schematic (stretch) |
+| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 0.54928 | mV | tt, sigma of 12 samples | 0.54928 | 0.54928 | met on the schematic (stretch) |
+| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.122 | dBohm | tt | 68.122 | 68.122 | met on the schematic |
+| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 67.093 | dBohm | ff_hot | 67.093 | 68.89 | met on the schematic |
+| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.355 | deg | ff_cold | 74.355 | 78.001 | met on the schematic |
+| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.557 | deg | ss_cold | 74.557 | 78.31 | met on the schematic |
+| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 1.0863 | deg | ff_cold | 0.7478 | 1.0863 | met on the schematic |
+| constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20924 | us | ss_hot | 0.10073 | 0.20924 | met on the schematic |
+| magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
+| R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 |  |  |  |  |  | not measured |
+| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after power-down acts, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| routing and design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 55.138 | nA | ss_hot | 43.745 | 55.138 | met on the schematic (stretch) |
+| supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.9452 | mW | ff_hot | 0.698 | 1.9452 | met on the schematic (stretch) |
+| vdd current with PD high, at every corner | at most 2 | 0.21445 | uA | ff_hot | 0.00049846 | 0.21445 | met on the schematic (stretch) |
 
 ## Tools
 
@@ -43,6 +76,7 @@ rather than from a package registry:
 | ngspice 45 | all simulation, with the kit's OSDI models |
 | xschem | netlists the leaf schematics |
 | tclsh 8.6 with tcltest | generators, the trim command and its tests |
+| gnuplot (`gnuplot-nox`) | `make plots` only, outside CI |
 | IHP SG13G2 kit in `$PDK_ROOT` | devices, models, standard cells |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
@@ -58,6 +92,8 @@ it after installing what it needs. CI_TIME_PLACEHOLDER
 
 `make sweeps` runs the own sweeps outside CI (`rq_sweep`, `overload`,
 `cf_sweep`) at tt and ss_hot and records their output in `doc/runs/`.
+`make plots` draws the ac and step curves at the five corners into
+`doc/plots/`.
 
 ## Contents
 
@@ -69,4 +105,4 @@ it after installing what it needs. CI_TIME_PLACEHOLDER
 | `tcl/` | measurement, ngspice and schematic packages |
 | `tests/` | tcltest suite, its own cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, failure notes and recorded sweeps |
+| `doc/` | datasheet, design review and failure notes; `doc/runs/` and `doc/plots/` are generated by `make sweeps` and `make plots` |
