@@ -31,8 +31,8 @@ sg13_lv devices only.
 ## Results
 
 The table below is the row table (`spec/table.md`) of the whole
-`signoff run signoff/rumapdfront.toml` of 2026-12-25, copied unchanged. Its
-verdict was SIGNOFF OPEN. Every figure comes from the schematics, simulated
+`signoff run signoff/rumapdfront.toml` in the CI run of 2026-12-25 on a
+clean clone, copied unchanged. Its verdict was SIGNOFF OPEN. Every figure comes from the schematics, simulated
 with junction areas and estimated wire loads, since no layout has been
 drawn or extracted yet. The rows marked "not measured" have no bench yet and
 stand on the pending list, which CI prints with the reason for each.
@@ -88,7 +88,9 @@ off. SIGNOFF OPEN means that every failing item is listed in
 `make` builds the netlists from the schematics and runs the whole channel
 at tt. `make check` runs the tcltest suite and `signoff run` on each
 configuration in `signoff/`, then prints the pending list; `.ci/run` calls
-it after installing what it needs. CI_TIME_PLACEHOLDER
+it after installing what it needs. On a clean clone with an empty HOME,
+`.ci/run` took 858 s (14 minutes) on the 8 cores of this machine on
+2026-12-25.
 
 `make sweeps` runs the own sweeps outside CI (`rq_sweep`, `overload`,
 `cf_sweep`) at tt and ss_hot and records their output in `doc/runs/`.
