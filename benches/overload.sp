@@ -27,16 +27,9 @@ while run < 2
   meas tran v_end avg vdiff from=0.95u to=1u
   meas tran sum_peak max v(xtb.xdut.summ) from=50n to=200n
   meas tran vdd_v find v(vdd) at=1u
-  let band_hi = v_base + 2m
-  let band_lo = v_base - 2m
-  let t_hi = 71n
-  let t_lo = 71n
-  meas tran t_hi when vdiff=band_hi cross=last
-  meas tran t_lo when vdiff=band_lo cross=last
-  let t_back = t_hi
-  if t_lo > t_hi
-    let t_back = t_lo
-  end
+  let error_v = abs(vdiff - v_base)
+  let t_back = 71n
+  meas tran t_back when error_v=2m cross=last
   let recovery_ns = (t_back - 71n)*1e9
   let margin_v = vdd_v - sum_peak
   set tag = "$&ma"

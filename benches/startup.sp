@@ -11,87 +11,87 @@ vtie   bias_en  vdd  0
 xbias  vdd 0 bias_en vbp vbc vbtp vbtn rdy cgm_bias
 
 * core current monitor
-xmon   imon vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xmon   imon vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 vmon   imon 0 0
 
 * ---------------------------------------------------------------------------
 * Channel loads
 * ---------------------------------------------------------------------------
 * PMOS loads of both tia on vbp
-xlp0   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp1   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp2   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp3   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp4   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp5   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp6   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp7   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp8   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp9   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp10  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp11  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp12  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp13  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp14  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp15  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp16  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp17  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp18  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp19  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp20  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp21  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp22  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
-xlp23  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=1
+xlp0   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp1   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp2   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp3   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp4   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp5   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp6   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp7   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp8   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp9   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp10  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp11  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp12  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp13  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp14  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp15  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp16  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp17  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp18  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp19  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp20  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp21  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp22  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xlp23  vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 
 * cascodes of both tia on vbc
-xlc0   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc1   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc2   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc3   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc4   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc5   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc6   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc7   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc8   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc9   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc10  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc11  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc12  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc13  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc14  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
-xlc15  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+xlc0   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc1   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc2   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc3   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc4   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc5   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc6   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc7   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc8   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc9   0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc10  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc11  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc12  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc13  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc14  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xlc15  0 vbc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
 * trim DAC sources and sinks
-xlt0   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt1   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt2   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt3   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt4   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt5   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt6   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt7   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt8   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt9   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt10  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt11  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt12  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt13  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xlt14  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xln0   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln1   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln2   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln3   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln4   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln5   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln6   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln7   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln8   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln9   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln10  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln11  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln12  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln13  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
-xln14  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+xlt0   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt1   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt2   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt3   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt4   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt5   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt6   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt7   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt8   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt9   vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt10  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt11  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt12  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt13  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xlt14  vdd vbtp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xln0   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln1   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln2   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln3   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln4   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln5   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln6   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln7   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln8   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln9   0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln10  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln11  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln12  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln13  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xln14  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
 * ---------------------------------------------------------------------------
 * Transient and measurement

@@ -13,13 +13,6 @@ proc need {name} {
     return $::env($name)
 }
 
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # ---- deck ------------------------------------------------------------------------------
 # Each tia input unit should carry the bias unit current I_U, which the
 # P unit diode of the generator sets, so the nominal tia current is taken at
@@ -144,10 +137,10 @@ proc offsets {results tolerance} {
 }
 
 # ---- run -----------------------------------------------------------------------------------
-set header  [slurp [need SIGNOFF_HEADER]]
+set header  [ngspice::read_text [need SIGNOFF_HEADER]]
 set netlist [need SIGNOFF_NETLIST]
 set dir     [need SIGNOFF_DIR]
-set corners [measure::corner [slurp [file join $root signoff rumapdfront.limits.toml]] tt]
+set corners [measure::corner [ngspice::read_text [file join $root signoff rumapdfront.limits.toml]] tt]
 set ttHeader [measure::tt_header $header $corners]
 
 set search [offsets [simulate [file join $dir search] \

@@ -6,6 +6,13 @@ package provide rumap_ngspice 1.0
 
 namespace eval ::ngspice {}
 
+proc ::ngspice::read_text {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 proc ::ngspice::write {path text} {
     set f [open $path w]
     puts $f $text

@@ -12,15 +12,22 @@ set kinds {
         title  "Transimpedance, outp minus outn (schematic)"
         xlabel "Frequency (Hz)"
         ylabel "Transimpedance (dBohm)"
-        using  "1:(20*log10(\$2))"
-        extra  "set logscale x\nset format x '10^{%L}'\nset xrange \[1e5:3e9\]\nset yrange \[40:75\]"
+        using  {1:(20*log10($2))}
+        extra  {
+            {set logscale x}
+            {set format x '10^{%L}'}
+            {set xrange [1e5:3e9]}
+            {set yrange [40:75]}
+        }
     }
     step {
         title  "Differential output for a 10 uA input step (schematic)"
         xlabel "Time (ns)"
         ylabel "vdiff (mV)"
-        using  "(\$1*1e9):(\$2*1e3)"
-        extra  "set xrange \[15:60\]"
+        using  {($1*1e9):($2*1e3)}
+        extra  {
+            {set xrange [15:60]}
+        }
     }
 }
 
@@ -50,7 +57,7 @@ proc plot {kind folder output} {
         "set ylabel '[dict get $settings ylabel]'" \
         "set grid" \
         "set key bottom left" \
-        [subst -nocommands -novariables [dict get $settings extra]] \
+        {*}[dict get $settings extra] \
         "plot [join $curves {, }]"] \n]
     exec gnuplot << $script
 }

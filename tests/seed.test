@@ -12,22 +12,15 @@ set root [file dirname $here]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl ngspice.tcl]
 
-proc read_file {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 set netlist [file join $root build cells tia.spice]
-set limits  [read_file [file join $root signoff rumapdfront.limits.toml]]
+set limits  [ngspice::read_text [file join $root signoff rumapdfront.limits.toml]]
 set slow    [string map [list PDK_ROOT $::env(PDK_ROOT)] \
-                 [read_file [file join $here cases header_ss_hot.spice]]]
+                 [ngspice::read_text [file join $here cases header_ss_hot.spice]]]
 
 # MOS devices of the tia, as "name model" pairs
 proc devices {} {
     set found {}
-    foreach line [split [read_file $::netlist] \n] {
+    foreach line [split [ngspice::read_text $::netlist] \n] {
         if {[regexp -nocase {^(xm\S+)\s.*\s(sg13_lv_[np]mos)\s} $line -> name model]} {
             lappend found [string tolower $name] $model
         }
@@ -38,8 +31,10 @@ proc devices {} {
 # Threshold shifts drawn for every tia device under one header
 proc draws {header tag} {
     set lines {}
+    set names {}
     foreach {name model} [devices] {
         lappend lines "echo \"result delvto_$name \$&@n.x1.$name.n$model\[delvto\]\""
+        lappend names delvto_$name
     }
     set deck "seed test
 $header
@@ -52,12 +47,10 @@ op
 [join $lines \n]
 .endc
 .end"
-    set log [ngspice::run [file join $::root build tests seed $tag] $deck]
+    set results [measure::results [ngspice::run [file join $::root build tests seed $tag] $deck] $names]
     set values {}
-    foreach line [split $log \n] {
-        if {[regexp {^result (\S+) (\S+)$} [string trim $line] -> name value]} {
-            lappend values $name $value
-        }
+    foreach name $names {
+        lappend values $name [lindex [dict get $results $name] 0 0]
     }
     return $values
 }
