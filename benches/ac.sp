@@ -18,10 +18,6 @@ if rdy_v < v(vdd)/2
   quit 1
 end
 
-* gm Rf of the main amplifier: eight input units, all alike
-let gm_rf = 8*@n.xtb.xdut.xcore.xpair.xmain.xmin1.nsg13_lv_nmos[gm]*@n.xtb.xdut.xcore.xpair.xmain.xrf.nr1[r_dc]
-echo "gm_rf = $&gm_rf"
-
 ac dec 100 100k 3g
 let zt = mag(v(outp) - v(outn))
 wrdata ac_curve.dat zt

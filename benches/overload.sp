@@ -21,12 +21,12 @@ while run < 2
   alterparam i_peak = $&level
   reset
   save outp outn xtb.xdut.summ vdd
-  tran 50p 1u
+  tran 0.2n 400n
   let vdiff = v(outp) - v(outn)
   meas tran v_base avg vdiff from=30n to=50n
-  meas tran v_end avg vdiff from=0.95u to=1u
+  meas tran v_end avg vdiff from=350n to=400n
   meas tran sum_peak max v(xtb.xdut.summ) from=50n to=200n
-  meas tran vdd_v find v(vdd) at=1u
+  meas tran vdd_v find v(vdd) at=400n
   let error_v = abs(vdiff - v_base)
   let t_back = 71n
   meas tran t_back when error_v=2m cross=last
@@ -38,7 +38,7 @@ while run < 2
   if abs(v_end - v_base) < 2m
     echo "recovery_ns_{$tag}ma = $&recovery_ns"
   else
-    echo "error: {$tag} mA: vdiff has not come back within 1 us"
+    echo "error: {$tag} mA: vdiff has not come back within 330 ns"
   end
   let run = run + 1
 end

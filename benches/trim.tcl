@@ -14,20 +14,25 @@ proc need {name} {
 }
 
 # ---- deck ------------------------------------------------------------------------------
-# Each tia input unit should carry the bias unit current I_U, which the
-# P unit diode of the generator sets, so the nominal tia current is taken at
-# this corner's bias. A bias below a tenth of its design value is dead.
+# A live amplifier holds its summing node at the V_GS of an input unit at
+# I_U, which the N unit diode of the generator (n1) repeats. A held one sits
+# at vcm and a dead one near vss. Only nets outside the drawn pair are
+# probed, because the extracted pair renumbers its devices. A bias unit below
+# a tenth of its design current is dead.
 set units      8
 set unitDesign 50e-6
 set probes {
     bias    @n.xtb.xdut.xcore.xbias.xmp2.nsg13_lv_pmos[ids]
-    main    @n.xtb.xdut.xcore.xpair.xmain.xmin1.nsg13_lv_nmos[ids]
-    replica @n.xtb.xdut.xcore.xpair.xrepl.xmin1.nsg13_lv_nmos[ids]
+}
+set levels {
+    diode   v(xtb.xdut.xcore.xbias.n1)
+    main    v(xtb.xdut.summ)
+    replica v(xtb.xdut.xcore.sumr)
 }
 
 # One DC solve at the code held in the vector kv, with its results
 proc solve {} {
-    global probes units
+    global probes levels units
     set text "  alterparam code = \$&kv
   reset
   op
@@ -45,6 +50,10 @@ proc solve {} {
     foreach {name vector} $probes {
         append text "  let i_$name = abs($units*$vector)\n"
         append text "  echo \"result current_$name \$&i_$name\"\n"
+    }
+    foreach {name vector} $levels {
+        append text "  let v_$name = $vector\n"
+        append text "  echo \"result level_$name \$&v_$name\"\n"
     }
     return $text
 }
@@ -108,7 +117,7 @@ $script
 
 proc simulate {folder deckText} {
     set log [ngspice::run $folder $deckText]
-    return [measure::results $log {offset rdy vdd current_bias current_main current_replica}]
+    return [measure::results $log {offset rdy vdd current_bias level_diode level_main level_replica}]
 }
 
 # Pairs each code with its offset and checks that every solve was awake.
@@ -117,8 +126,9 @@ proc offsets {results tolerance} {
     set table [dict create]
     set rdys     [dict get $results rdy]
     set vdds     [dict get $results vdd]
-    set mains    [dict get $results current_main]
-    set replicas [dict get $results current_replica]
+    set diodes   [dict get $results level_diode]
+    set mains    [dict get $results level_main]
+    set replicas [dict get $results level_replica]
     set biases   [dict get $results current_bias]
     set index 0
     foreach entry [dict get $results offset] {
@@ -129,7 +139,7 @@ proc offsets {results tolerance} {
         }
         measure::check_alive [lindex $rdys $index 0] [lindex $vdds $index 0] \
             [list main [lindex $mains $index 0] replica [lindex $replicas $index 0]] \
-            $nominal $tolerance
+            [lindex $diodes $index 0] $tolerance
         dict set table [expr {int($code)}] $offset
         incr index
     }
@@ -144,12 +154,12 @@ set corners [measure::corner [ngspice::read_text [file join $root signoff rumapd
 set ttHeader [measure::tt_header $header $corners]
 
 set search [offsets [simulate [file join $dir search] \
-    [deck "trim search at tt" $ttHeader [search_script]]] 0.3]
+    [deck "trim search at tt" $ttHeader [search_script]]] 0.1]
 set code [measure::best_code $search]
 
 set held [offsets [simulate [file join $dir held] \
     [deck "trim held at [need SIGNOFF_CORNER]" $header \
-        [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] 0.3]
+        [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] 0.1]
 
 set stepTt   [expr {([dict get $search 8] - [dict get $search -8])/16.0}]
 set stepHere [expr {([dict get $held 8] - [dict get $held -8])/16.0}]

@@ -38,24 +38,24 @@ foreach k 15 -15
   let expected = $expected_s
   let half = $half_s
   meas tran t_release when v(xtb.pd)=half fall=1
-  meas tran v_final avg vdiff from=2.15u to=2.2u
+  meas tran v_end avg vdiff from=2.15u to=2.2u
   meas tran icm_peak max icm from=0 to=2.2u
-  let error_v = abs(vdiff - v_final)
+  let error_v = abs(vdiff - expected)
   let t_out = 0
   meas tran t_out when error_v=2m cross=last
-  let miss = abs(v_final - expected)
-  let allowed = 0.2*abs(expected)
+  let miss = abs(v_end - expected)
   let vcm_peak_ua = icm_peak*1e6
   echo "vcm_peak_ua = $&vcm_peak_ua"
-* A channel that is not live awake, or has not reached its awake level by the
-* end, has not woken within the run: the run's length after the release edge
+* Settling is measured against the awake operating point. A channel that is
+* not live awake, or is more than 0.5 mV from that point at the end of the
+* run, has not woken within the run: the run's length after the release edge
 * is printed as a lower bound, which fails the row.
   let wake_us = (2.2u - t_release)*1e6
   if expected > -3m
     echo "code $k: awake vdiff $&expected V is not a live channel"
   else
-    if miss > allowed
-      echo "code $k: final vdiff $&v_final V is not within 20 % of $&expected V"
+    if miss > 0.5m
+      echo "code $k: vdiff ends at $&v_end V, more than 0.5 mV from $&expected V"
     else
       let wake_us = (t_out - t_release)*1e6
       if wake_us < 0

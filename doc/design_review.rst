@@ -40,8 +40,8 @@ covers it. No limit of the specification was eased.
      - blocks transimpedance
      - Rf about 2.75 kohm with gm Rf held by the constant-gm bias. The DAC
        unit is 1 mV / Zt.
-     - ``ac`` at ff_cold and ff_hot (row transimpedance); ``ac`` prints
-       ``gm_rf`` from the operating point.
+     - ``ac`` at ff_cold and ff_hot (row transimpedance); ``headroom``
+       prints ``gm_rf`` from the operating point of the tia schematic.
    * - 3
      - R_Q = 70 ohm puts its pole at 2.3 GHz, only 5 to 7 times the loop
        crossover, and moves the phase margin by 6 to 10 deg.
@@ -64,8 +64,8 @@ covers it. No limit of the specification was eased.
      - risks the phase-margin rows once drawn
      - ``tia_pair`` brings out fbp, fbn and the main summing node. The macro
        ties fb to out.
-     - ``loop`` runs on ``rumapdfront_core`` with the probes at fbp and fbn.
-       The run on the extracted pair waits for the layout (pending).
+     - ``loop`` runs on ``rumapdfront_core`` with the probes at fbp and fbn,
+       with the extracted pair inside.
    * - 6
      - With code 0 and no light, a channel that never wakes meets the
        wake-up row, because hold keeps vdiff at 0.
@@ -80,9 +80,10 @@ covers it. No limit of the specification was eased.
      - An operating point in the generator's zero-current state holds both
        outputs at vcm, and every code then reads 0 mV.
      - risks offset_trimmed
-     - The trim command exits non-zero unless rdy is high and each tia draws
-       its nominal current within 30 %. Operating points start from a
-       .nodeset on the bias.
+     - The trim command exits non-zero unless rdy is high, the bias unit
+       runs, and each summing node sits within 10 % of the generator's N
+       unit diode voltage (a held node sits at vcm, a dead one near vss).
+       Operating points start from a .nodeset on the bias.
      - tcltest cases ``alive-*`` and ``best-*``. A planted fault cannot
        show it, because the command's exit on a held channel voids the run
        rather than failing the row.
@@ -137,5 +138,7 @@ A second reading of the plan and the specification gave the case below.
      - The drawn ``tia_pair`` gets a configuration of kind analog that runs
        ``ac`` with the extracted pair inside the whole channel and holds
        zt_dbohm and bw_mhz at all five corners.
-     - Not built yet: the pair is not drawn. The rule is kept in the pending
-       row ``tia_pair_layout``.
+     - ``tia_pair`` has its layout key in the macro's configuration, so every
+       locked row, the trim search and the loop included, runs with the
+       extracted pair. ``signoff/tia_pair.toml`` judges the pair's DRC, LVS
+       and extraction.

@@ -21,9 +21,10 @@ the first clamp. At 5 mA into ``apd`` the cascodes limited the current that
 ``out`` could sink, ``out`` rose to 1.25 V and ``sum`` reached 2.2 V, above
 vdd. The clamp is now a wide PMOS from ``sum`` to vss with its gate at
 ``out``. It is off while ``sum`` and ``out`` sit at the same DC level and
-conducts once ``out`` falls, which holds ``sum`` below 1 V at 5 mA at every
-corner. Its overlap capacitance acts as part of Cf, so Cf was reduced to
-keep Q near 0.5.
+conducts once ``out`` falls. At 5 mA it held ``sum`` to 0.89 V at tt and
+1.04 V at ss_hot, the only corners then run. Its overlap capacitance acts
+as part of Cf, so Cf was reduced to keep Q near 0.5. At ss_cold the same
+clamp let ``sum`` reach 1.128 V (see 1.11).
 
 1.2 Amplifier output steered its own bias gates
 -----------------------------------------------
@@ -100,3 +101,61 @@ left out: 2.89 us). ``t_out`` of ``wake`` is listed as a measure that may
 find nothing. The trim command must exit non-zero when rdy is low, so a
 held channel cannot fail ``offset_trimmed`` on a figure, and rdy tied low
 is planted against ``wakeup`` alone.
+
+1.9 Cascode out of saturation at ff_hot
+---------------------------------------
+
+The operating point of the first channel put the cascode units in triode at
+ff_hot (Vds - Vdsat of -108 mV) and left them 6 to 12 mV at tt, ss_hot and
+ff_cold. Rf carries no DC current, so ``out`` sits at the input unit's
+V_GS (0.356 V at ff_hot), and the input and cascode units, with Vdsat of
+0.20 and 0.22 V there, do not both fit under it. A sweep of the unit
+geometry at a fixed gm showed that a wider or shorter input lowers V_GS
+about as much as its Vdsat, because PSP's Vdsat stays near 0.13 to 0.15 V
+in moderate inversion at 85 C, so no sizing alone gives both units 30 mV.
+The output is now lifted to (1 + Rf/R_S) V_GS by R_S, three Rf units in
+series from ``sum`` to vss behind a switch that opens in hold, which adds
+60 to 120 mV. The cascode units are four times the input W/L (40u/0.25u,
+ng=8), the generator's cascode diode is half a cascode unit, and R_C went
+from 4.9 to 4.5 kohm to centre the input Vds. R_S draws V_GS/R_S from the
+load, so Rf went from 2.78 to 2.85 kohm to keep Zt centred. The least
+margin is now 40 mV (ss_hot) to 71 mV (ff_cold), and the 1 dB compression
+of the DC transimpedance moved from 55 to 106 uA at ff_hot (``headroom``,
+``make linear``, schematic).
+
+1.10 Power-down neither clamped the input nor held the outputs
+--------------------------------------------------------------
+
+With pd high, 10 uA into ``apd`` moved vdiff by 140 mV at ss_cold and 1 mA
+lifted ``sum`` 0.5 to 0.7 V above vdd. The 1 um hold gates have about
+0.54 V of gate drive at mid-rail and 1.08 V, and nothing took the APD
+current. A clamp gate switched to vss would draw vcm/Rf from the vcm pin,
+and a gate at vcm needs 0.55 V of source-gate voltage to sink 1 mA, more
+than the 0.54 V between vcm and vdd at ss_cold. The hold gates are now
+20 um (ng=4, about 2.5 kohm at ss_cold), and an input clamp, a PMOS of
+200 um from ``sum`` to vss, has its gate at 6/9 of vcm from a divider of
+rhigh units with 0.5 pF against the coupling of its Cgs. It opens about
+0.2 V above vcm. At ss_cold the outputs now stay within 10.7 mV of the
+vcm pin at 10 uA, and ``sum`` peaks at 1.052 V at 1 mA (``pd_hold``,
+schematic). The divider draws about 4 uA from vcm for each amplifier.
+
+1.11 Overload lifted the summing node above vdd at ss_cold
+----------------------------------------------------------
+
+The overload sweep had run at tt and ss_hot only. At ss_cold 5 mA lifted
+``sum`` to 1.128 V, above the 1.08 V supply, because the out-gated clamp
+needs |Vtp| plus its overdrive above ``out``, which is largest there. The
+input clamp of 1.10 also limits ``sum`` while awake. ``overload`` now runs
+in CI at all five corners, and at ss_cold 5 mA gives a peak of 1.050 V
+(schematic).
+
+1.12 Untrimmed offset sigma grew with the level shift
+-----------------------------------------------------
+
+The level shift of 1.9 passes V_GS/R_S, about 45 uA, through Rf, so a
+mismatch between the two amplifiers' Rf or R_S moves vdiff by about
+0.13 V times the relative error. The untrimmed offset sigma over the 12
+samples at tt went from 0.55 to 1.78 mV. The trimmed residual is
+unchanged (0.52 mV at tt), and the stretch row of 4 mV is still met.
+Wider R_S units would halve their share. They were not drawn, because Rf
+keeps the width of R_B and its share would remain.

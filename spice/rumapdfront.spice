@@ -2,8 +2,6 @@
 * rumapdfront.spice   top level of the APD front end
 * ----------------------------------------------------------------------------
 
-.include tia_pair.spice
-
 * ---- core: the macro with both feedback ends brought out ----------------------
 * The stability bench breaks the loops at fbp and fbn; the macro ties them below.
 .subckt rumapdfront_core apd summ outp outn fbp fbn pd trim0 trim1 trim2 trim3 trim4

@@ -13,13 +13,4 @@ xrepl dummy   sumr outn fbn vbp vbc hold hold_b vcm vdd vss tia
 * dummy photodiode capacitance, 1 pF at typical
 xcdummy dummy vss cap_cmim w=25.65u l=25.65u
 
-* ----------------------------------------------------------------------
-* estimated wiring
-* ----------------------------------------------------------------------
-* About 10 fF per net until the drawn pair is extracted, then removed.
-xwire_summ summ vss cap_cmim w=2.6u l=2.6u
-xwire_sumr sumr vss cap_cmim w=2.6u l=2.6u
-xwire_outp outp vss cap_cmim w=2.6u l=2.6u
-xwire_outn outn vss cap_cmim w=2.6u l=2.6u
-
 .ends tia_pair

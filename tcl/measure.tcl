@@ -99,15 +99,15 @@ proc ::measure::tt_header {header tt} {
 
 # ---- live channel ------------------------------------------------------------------------
 # A held or dead channel reads zero offset at every code, so the trim figures
-# stand only if rdy is high and each amplifier draws its nominal current.
-proc ::measure::check_alive {rdy vdd currents nominal tolerance} {
+# stand only if rdy is high and each amplifier sits at its nominal level.
+proc ::measure::check_alive {rdy vdd levels nominal tolerance} {
     if {$rdy < $vdd/2.0} {
         error "rdy is low ([format %.3f $rdy] V at vdd [format %.3f $vdd] V)"
     }
-    foreach {name current} $currents {
-        set ratio [expr {$current/$nominal}]
+    foreach {name level} $levels {
+        set ratio [expr {$level/$nominal}]
         if {abs($ratio - 1.0) > $tolerance} {
-            error "$name draws [format %.1f [expr {$current*1e6}]] uA,\
+            error "$name is at [format %.4g $level],\
                 [format %.0f [expr {($ratio - 1.0)*100}]] % from nominal"
         }
     }

@@ -46,3 +46,33 @@ proc ::ngspice::run {folder deckText} {
     }
     return $log
 }
+
+# Removes the named subcircuits from a netlist, so that a deck can put its
+# own definitions in their place. A name that is not defined is an error.
+proc ::ngspice::drop_subckt {text names} {
+    set kept {}
+    set skipping ""
+    set dropped {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {$skipping eq ""} {
+            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] in $names} {
+                set skipping [lindex $words 1]
+                lappend dropped $skipping
+                continue
+            }
+            lappend kept $line
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set skipping ""
+        }
+    }
+    if {$skipping ne ""} {
+        error "subcircuit $skipping has no .ends"
+    }
+    foreach name $names {
+        if {$name ni $dropped} {
+            error "subcircuit $name is not in the netlist"
+        }
+    }
+    return [join $kept \n]
+}

@@ -75,9 +75,9 @@ proc ::schematic::pmos {name x y d g s b w l {ng 1}} {
     lab [expr {$x+20}] $y $b 1
 }
 
-# rppd: P (0,-30) M (0,30), body tied to vss
-proc ::schematic::res {name x y a b w l} {
-    put "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=$w l=$l model=rppd body=vss spiceprefix=X b=0 m=1}"
+# rppd or rhigh: P (0,-30) M (0,30), body tied to vss
+proc ::schematic::res {name x y a b w l {model rppd}} {
+    put "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name w=$w l=$l model=$model body=vss spiceprefix=X b=0 m=1}"
     lab $x [expr {$y-30}] $a
     lab $x [expr {$y+30}] $b
 }

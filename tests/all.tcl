@@ -2,7 +2,10 @@
 # all.tcl   runs every tcltest file under tests/
 # ----------------------------------------------------------------------------
 package require tcltest 2
-tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
+set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. build tests]
+tcltest::configure -testdir $here -singleproc 1 \
+    -tmpdir [file normalize [file join $here .. build tests]]
 tcltest::configure {*}$argv
 
 # The last cleanup of runAllTests holds the totals; keep them for the exit code.

@@ -111,24 +111,24 @@ test header-unknown {an unknown model section is an error} -body {
 } -returnCodes error -result {unknown model section: nokit}
 
 # ---- check_alive -----------------------------------------------------------------------------
-test alive-ok {rdy high and currents within 30 %} -body {
-    measure::check_alive 1.19 1.2 {main 5.2e-4 replica 4.0e-4} 4.8e-4 0.3
+test alive-ok {rdy high and summing nodes within 10 % of the diode} -body {
+    measure::check_alive 1.19 1.2 {main 0.392 replica 0.371} 0.380 0.1
 } -result 1
 
 test alive-rdy {rdy low fails} -body {
-    measure::check_alive 0.01 1.2 {main 4.8e-4 replica 4.8e-4} 4.8e-4 0.3
+    measure::check_alive 0.01 1.2 {main 0.380 replica 0.380} 0.380 0.1
 } -returnCodes error -match glob -result {rdy is low*}
 
-test alive-dead-main {a dead main amplifier fails} -body {
-    measure::check_alive 1.2 1.2 {main 1e-9 replica 4.8e-4} 4.8e-4 0.3
-} -returnCodes error -match glob -result {main draws*}
+test alive-held-main {a main amplifier held at vcm fails} -body {
+    measure::check_alive 1.08 1.08 {main 0.540 replica 0.440} 0.440 0.1
+} -returnCodes error -match glob -result {main is at 0.54,*}
 
 test alive-dead-replica {a dead replica fails, in the other position} -body {
-    measure::check_alive 1.2 1.2 {main 4.8e-4 replica 3.2e-4} 4.8e-4 0.3
-} -returnCodes error -match glob -result {replica draws*}
+    measure::check_alive 1.2 1.2 {main 0.380 replica 0.002} 0.380 0.1
+} -returnCodes error -match glob -result {replica is at 0.002,*}
 
-test alive-double {twice the nominal current fails} -body {
-    measure::check_alive 1.2 1.2 {main 9.6e-4 replica 4.8e-4} 4.8e-4 0.3
-} -returnCodes error -match glob -result {main draws*}
+test alive-double {twice the nominal level fails} -body {
+    measure::check_alive 1.2 1.2 {main 0.760 replica 0.380} 0.380 0.1
+} -returnCodes error -match glob -result {main is at 0.76,*}
 
 cleanupTests

@@ -7,8 +7,9 @@ source [file join [file dirname [info script]] .. .. tcl schematic.tcl]
 set outdir [lindex $argv 0]
 array set p {
   k 4  kc 64  ka 32  nq 8
-  rb_l 6.2u  rc_l 18u  r1_l 44u  r2_l 419  tap 0.8
+  rb_l 6.2u  rc_l 16.5u  r1_l 44u  r2_l 419  tap 0.8
   sw_l 0.3u  ds_l 8u
+  nc_w 20u  nc_l 0.25u  nc_ng 4
   q_w 2e-6  q_l 2e-6
   decp_w 52u  decp_l 52u  decc_w 37u  decc_l 37u
   nt 4  tmr_w 16u  tmr_l 16u
@@ -60,15 +61,15 @@ schematic::pmos MP2 300 $y vbp vbp vdd vdd 10u 0.5u 2
 
 # cascode bias
 incr y 200
-schematic::note 60 [expr {$y-80}] "Cascode bias: half units at I_U/2, xc = (I_U/2 + $p(kc) I_T)*R_C"
+schematic::note 60 [expr {$y-80}] "Cascode bias: half units at I_U/2 (MNC a half cascode unit), xc = (I_U/2 + $p(kc) I_T)*R_C"
 schematic::pmos MPC 100 $y vbc vbp vdd vdd 5u 0.5u 1
-schematic::nmos MNC 300 $y vbc vbc xc vss 5u 0.5u 1
+schematic::nmos MNC 300 $y vbc vbc xc vss $p(nc_w) $p(nc_l) $p(nc_ng)
 incr y 200
 for {set i 0} {$i < $p(kc)} {incr i} {
   schematic::pmos MX$i [col $i] [row $y $i] xc vbtp vdd vdd 1u 4u 1
 }
 incr y [expr {(($p(kc)-1) / $wrap + 1)*200}]
-schematic::note 60 [expr {$y-80}] "R_C 4.9 kohm rppd, keeps the tia input Vds at 0.2 to 0.3 V"
+schematic::note 60 [expr {$y-80}] "R_C 4.5 kohm rppd, centres the tia input Vds between the input and cascode Vdsat"
 schematic::res RC 100 $y xc vss 1u $p(rc_l)
 
 # current-mode bandgap

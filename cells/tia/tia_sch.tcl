@@ -7,10 +7,15 @@ source [file join [file dirname [info script]] .. .. tcl schematic.tcl]
 set outdir [lindex $argv 0]
 array set p {
   nin 8  np 8
-  rf_l 10.55u  cf_w 13.7u  cf_l 13.7u
+  in_w 10u  in_l 0.5u  in_ng 2
+  casc_w 40u  casc_l 0.25u  casc_ng 8
+  rs_n 3  rs_sw_w 2u
+  rf_l 10.8u  cf_w 13.7u  cf_l 13.7u
   rq_w 10u  rq_l 0.5u
-  clamp_w 100u  clamp_l 0.13u  clamp_ng 20  clamp_gate out
-  hold_w 1u  hold_l 0.13u
+  clamp_w 100u  clamp_l 0.13u  clamp_ng 20
+  hold_w 20u  hold_l 0.13u  hold_ng 4
+  inclamp_w 200u  inclamp_ng 20
+  div_top 3  div_bottom 6  div_l 5.5u  div_cap 18u
   gate_w 20u  gate_l 0.13u  gate_ng 2  park_w 1u
 }
 array set p [lrange $argv 1 end]
@@ -24,37 +29,47 @@ schematic::ports -400 -900 $pins
 
 # load, cascode and input units
 schematic::note -60 -640 "Load: $p(np) P units at I_U each, gate cut from vbp in hold"
-schematic::note -60 -380 "Cascode: $p(nin) N units, gate at vbc"
-schematic::note -60 -140 "Input: $p(nin) N units at I_U, gm*Rf near 14"
+schematic::note -60 -380 "Cascode: $p(nin) N units, four times the input W/L, so Vdsat stays near 0.15 V at ff_hot"
+schematic::note -60 -140 "Input: $p(nin) N units, the core's N unit, gm*Rf near 13"
 for {set i 0} {$i < $p(np)} {incr i} {
   schematic::pmos Mload[expr {$i+1}] [expr {$i*160}] -540 out load_gate vdd vdd 10u 0.5u 2
 }
 for {set i 0} {$i < $p(nin)} {incr i} {
   set x [expr {$i*160}]
-  schematic::nmos Mcasc[expr {$i+1}] $x -280 out cascode_gate drain vss 10u 0.5u 2
-  schematic::nmos Min[expr {$i+1}]   $x -40  drain sum vss vss 10u 0.5u 2
+  schematic::nmos Mcasc[expr {$i+1}] $x -280 out cascode_gate drain vss $p(casc_w) $p(casc_l) $p(casc_ng)
+  schematic::nmos Min[expr {$i+1}]   $x -40  drain sum vss vss $p(in_w) $p(in_l) $p(in_ng)
 }
 
 # feedback network and quench resistor
 set x0 [expr {max($p(np),$p(nin))*160 + 200}]
-schematic::note $x0 -640 "Rf 2.78 kohm, w=1u like R_B: 68.1 dBohm at tt"
+schematic::note $x0 -640 "Rf 2.85 kohm, w=1u like R_B"
 schematic::res Rf [expr {$x0+40}] -520 sum fb 1u $p(rf_l)
-schematic::note [expr {$x0+200}] -600 "Cf 0.29 pF, with clamp overlap: Q near 0.5 once the bias gates are held firmly"
+schematic::note [expr {$x0+200}] -600 "Cf 0.28 pF, plus the clamp overlap: Q near 0.55"
 schematic::cap Cf [expr {$x0+240}] -520 sum fb $p(cf_w) $p(cf_l)
 schematic::note $x0 -420 "R_Q 20 ohm: pole near 8 GHz with C_PD"
 schematic::res Rq [expr {$x0+40}] -320 apd sum $p(rq_w) $p(rq_l)
 
+# output level shift
+set xs [expr {$x0+400}]
+schematic::note $xs -420 "Level shift: $p(rs_n) Rf units to vss lift out to (1 + Rf/R_S) V_GS, room for the cascode"
+for {set i 0} {$i < $p(rs_n)} {incr i} {
+  set top [expr {$i == 0 ? "sum" : "shift$i"}]
+  schematic::res Rs[expr {$i+1}] [expr {$xs+$i*120}] -320 $top shift[expr {$i+1}] 1u $p(rf_l)
+}
+schematic::nmos Mshift $xs -100 shift$p(rs_n) hold_b vss vss $p(rs_sw_w) 0.13u 1
+
 # overload clamp
-schematic::note $x0 -200 "Clamp: off at sum = out, sinks 5 mA once out saturates"
-schematic::pmos Mclamp [expr {$x0+40}] -100 vss $p(clamp_gate) sum vdd $p(clamp_w) $p(clamp_l) $p(clamp_ng)
+set xc [expr {$xs + $p(rs_n)*120 + 100}]
+schematic::note $xc -200 "Clamp: off at out above sum, sinks once out falls"
+schematic::pmos Mclamp [expr {$xc+40}] -100 vss out sum vdd $p(clamp_w) $p(clamp_l) $p(clamp_ng)
 
 # hold switches on sum and out
-set x1 [expr {$x0+500}]
-schematic::note $x1 -640 "Hold switches to vcm, small for leakage"
-schematic::nmos Mholdn1 $x1 -540 sum hold vcm vss $p(hold_w) $p(hold_l) 1
-schematic::pmos Mholdp1 [expr {$x1+160}] -540 sum hold_b vcm vdd $p(hold_w) $p(hold_l) 1
-schematic::nmos Mholdn2 $x1 -400 out hold vcm vss $p(hold_w) $p(hold_l) 1
-schematic::pmos Mholdp2 [expr {$x1+160}] -400 out hold_b vcm vdd $p(hold_w) $p(hold_l) 1
+set x1 [expr {$xc+300}]
+schematic::note $x1 -640 "Hold switches to vcm, 2.5 kohm at ss_cold"
+schematic::nmos Mholdn1 $x1 -540 sum hold vcm vss $p(hold_w) $p(hold_l) $p(hold_ng)
+schematic::pmos Mholdp1 [expr {$x1+160}] -540 sum hold_b vcm vdd $p(hold_w) $p(hold_l) $p(hold_ng)
+schematic::nmos Mholdn2 $x1 -400 out hold vcm vss $p(hold_w) $p(hold_l) $p(hold_ng)
+schematic::pmos Mholdp2 [expr {$x1+160}] -400 out hold_b vcm vdd $p(hold_w) $p(hold_l) $p(hold_ng)
 
 # bias gate switches
 schematic::note $x1 -280 "Bias gates: cut and parked in hold, wide so that the decap in cgm_bias holds them"
@@ -64,6 +79,22 @@ schematic::pmos Mbpoff [expr {$x1+320}] -180 load_gate hold_b vdd vdd $p(park_w)
 schematic::nmos Mbcn [expr {$x1}] -40 cascode_gate hold_b vbc vss $p(gate_w) $p(gate_l) $p(gate_ng)
 schematic::pmos Mbcp [expr {$x1+160}] -40 cascode_gate hold vbc vdd $p(gate_w) $p(gate_l) $p(gate_ng)
 schematic::nmos Mbcoff [expr {$x1+320}] -40 cascode_gate hold vss vss $p(park_w) $p(gate_l) 1
+
+# input clamp
+set x2 [expr {$x1+600}]
+set taps [expr {$p(div_top) + $p(div_bottom)}]
+schematic::note $x2 -640 "Input clamp: gate at vcm $p(div_bottom)/$taps, so it opens above vcm in power-down and holds sum below vdd at 5 mA awake"
+schematic::pmos Mclampin $x2 -540 vss clamp_gate sum vdd $p(inclamp_w) 0.13u $p(inclamp_ng)
+for {set i 0} {$i < $taps} {incr i} {
+  set n [expr {$i+1}]
+  set a [expr {$i == 0 ? "vcm" : "divider$i"}]
+  set b [expr {$n == $taps ? "vss" : "divider$n"}]
+  if {$i == $p(div_top)} { set a clamp_gate }
+  if {$n == $p(div_top)} { set b clamp_gate }
+  schematic::res Rdiv$n [expr {$x2+200+$i*100}] -400 $a $b 0.5u $p(div_l) rhigh
+}
+schematic::note $x2 -300 "Clamp gate: 18 kohm rhigh units, 0.5 pF against the coupling of the clamp's Cgs"
+schematic::cap Cclamp [expr {$x2+200}] -200 clamp_gate vss $p(div_cap) $p(div_cap)
 
 schematic::write_sch [file join $outdir tia.sch]
 schematic::write_sym [file join $outdir tia.sym] $pins

@@ -1,0 +1,594 @@
+# ----------------------------------------------------------------------------
+# tia_pair.tcl   draws the main and replica amplifier pair
+# ----------------------------------------------------------------------------
+# Devices sit in horizontal bands. Terminals land on Metal3 tracks of their
+# band, and Metal4 spines join the tracks of one net across bands. The main
+# amplifier (A) lies at x < 0 and the replica (B) mirrors it at x > 0.
+
+set root [pwd]
+file mkdir build/layout build/gds
+foreach stale [glob -nocomplain build/layout/*.mag] {
+    file delete $stale
+}
+cd build/layout
+units internal
+snap internal
+
+# ---- drawing helpers -------------------------------------------------------
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc setbox {x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    setbox $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# One cut of 0.2 um by 0.2 um, with the kit's metal enclosures
+proc cut {level x y} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    sg13g2::via${level}_draw
+}
+
+# Metal1 to Metal4, with pads large enough for the minimum-area rules
+proc stack {x y} {
+    cut 1 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut 2 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut 3 $x $y
+}
+
+proc microns {internal} {
+    return [expr {[magic::i2u $internal] + 0.0}]
+}
+
+proc boxmicrons {} {
+    return [lmap value [box values] {microns $value}]
+}
+
+# ---- device cells ----------------------------------------------------------
+# Each cell is drawn once. Its geometry, relative to the cell origin, is read
+# back from the generator's own port labels.
+proc mos {kind w l nf side} {
+    set name [string map {. p} "${kind}_w${w}_l${l}_f${nf}_$side"]
+    if {[dict exists $::geometry $name]} {
+        return $name
+    }
+    load $name -silent
+    box 0 0 0 0
+    set parameters [sg13g2::sg13_lv_${kind}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters nf $nf
+    dict set parameters topc [expr {$side eq "t"}]
+    dict set parameters botc [expr {$side eq "b"}]
+    dict set parameters conn_gates [expr {$l < 0.3}]
+    sg13g2::sg13_lv_${kind}_draw $parameters
+    save $name
+    select top cell
+    set bbox [boxmicrons]
+    findlabel [expr {$nf == 1 ? "D" : "D0"}]
+    lassign [boxmicrons] stripe_x stripe_y
+    findlabel [expr {$nf == 1 ? "S" : "S1"}]
+    set pitch [expr {[lindex [boxmicrons] 0] - $stripe_x}]
+    findlabel [expr {$nf == 1 || $l < 0.3 ? "G" : "G0"}]
+    dict set ::geometry $name [dict create type mos bbox $bbox nf $nf w $w l $l \
+        pitch $pitch stripe_x $stripe_x stripe_y $stripe_y \
+        pad_x [expr {$stripe_x + $pitch / 2.0}] pad_y [lindex [boxmicrons] 1]]
+    return $name
+}
+
+proc resistor {kind w l} {
+    set name [string map {. p} "${kind}_w${w}_l${l}"]
+    if {[dict exists $::geometry $name]} {
+        return $name
+    }
+    load $name -silent
+    box 0 0 0 0
+    set parameters [sg13g2::${kind}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters bar 0
+    dict set parameters guard 0
+    sg13g2::${kind}_draw $parameters
+    save $name
+    select top cell
+    set bbox [boxmicrons]
+    findlabel R1
+    set top [lindex [boxmicrons] 1]
+    findlabel R2
+    set bottom [lindex [boxmicrons] 1]
+    dict set ::geometry $name [dict create type res bbox $bbox top $top bottom $bottom]
+    return $name
+}
+
+proc capacitor {side} {
+    set name [string map {. p} "cmim_$side"]
+    if {[dict exists $::geometry $name]} {
+        return $name
+    }
+    load $name -silent
+    box 0 0 0 0
+    set parameters [sg13g2::cap_cmim_defaults]
+    dict set parameters w $side
+    dict set parameters l $side
+    sg13g2::cap_cmim_draw $parameters
+    save $name
+    select top cell
+    dict set ::geometry $name [dict create type cap bbox [boxmicrons]]
+    return $name
+}
+
+proc place {cell x y} {
+    lassign [dict get $::geometry $cell bbox] x0 y0
+    setbox [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x0}] [expr {$y + $y0}]
+    getcell $cell
+}
+
+# ---- nets of the two amplifiers --------------------------------------------
+set geometry [dict create]
+set shared {vss vdd vcm vbp vbc hold hold_b}
+set portname {
+    A,sum summ   B,sum sumr   A,out outp   B,out outn
+    A,fb  fbp    B,fb  fbn    A,apd apd    B,apd dummy
+}
+
+proc net {side name} {
+    if {$name in $::shared} {
+        return $name
+    }
+    if {[dict exists $::portname $side,$name]} {
+        return [dict get $::portname $side,$name]
+    }
+    return ${name}_$side
+}
+
+proc both {name} {
+    return [lsort -unique [list [net A $name] [net B $name]]]
+}
+
+# ---- tracks and spines -----------------------------------------------------
+# A track is a Metal3 line of one net in one band; it grows to cover every
+# point added to it. A spine is a Metal4 line at a fixed x. A slot named
+# net#what is a second track of that net in the same band.
+proc track_add {band net x} {
+    dict lappend ::tracks $band,$net $x
+    return [dict get $::slots $band $net]
+}
+
+proc spine_add {net x y} {
+    dict lappend ::spines $net,$x $y
+}
+
+# Stripe or pad terminal straight onto its track in Metal2
+proc tap {band net x y {width 0.28}} {
+    set ytrack [track_add $band $net $x]
+    if {abs($ytrack - $y) > 0.01} {
+        set low [expr {min($y, $ytrack)}]
+        set high [expr {max($y, $ytrack)}]
+        set half [expr {$width / 2.0}]
+        rect m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    }
+    cut 2 $x $ytrack
+}
+
+# ---- bands -----------------------------------------------------------------
+set pitch 0.6
+set cursor 0.0
+
+# Devices are {cell x drain source gate} (MOS) or {cell x top bottom} (resistor)
+proc band {name devices centre above below tie} {
+    global pitch cursor
+    set top -1e9
+    set bottom 1e9
+    foreach device $devices {
+        set cell [lindex $device 0]
+        lassign [dict get $::geometry $cell bbox] x0 y0 x1 y1
+        set offset [expr {[dict get $::geometry $cell type] eq "mos" ? [dict get $::geometry $cell stripe_y] : 0.0}]
+        set top [expr {max($top, $y1 - $offset)}]
+        set bottom [expr {min($bottom, $y0 - $offset)}]
+    }
+    set margin [expr {$tie eq "" ? 0.45 : 1.5}]
+    set yc [expr {$cursor + $margin + [llength $below] * $pitch + 0.15 - $bottom}]
+    set slots [dict create]
+    foreach {names offset} $centre {
+        foreach slot $names {
+            dict set slots $slot [expr {$yc + $offset}]
+        }
+    }
+    set index 0
+    foreach names $above {
+        foreach slot $names {
+            dict set slots $slot [expr {$yc + $top + 0.6 + $index * $pitch}]
+        }
+        incr index
+    }
+    set index 0
+    foreach names $below {
+        foreach slot $names {
+            dict set slots $slot [expr {$yc + $bottom - 0.6 - $index * $pitch}]
+        }
+        incr index
+    }
+    dict set ::slots $name $slots
+    set low [expr {$cursor}]
+    set high [expr {$yc + $top + 0.45 + [llength $above] * $pitch}]
+    set left 1e9
+    set right -1e9
+    foreach device $devices {
+        set cell [lindex $device 0]
+        set x [lindex $device 1]
+        lassign [dict get $::geometry $cell bbox] x0 y0 x1 y1
+        set left [expr {min($left, $x + $x0)}]
+        set right [expr {max($right, $x + $x1)}]
+        if {[dict get $::geometry $cell type] eq "mos"} {
+            lassign $device cell x drain source gate
+            set y [expr {$yc - [dict get $::geometry $cell stripe_y]}]
+            place $cell $x $y
+            set nf [dict get $::geometry $cell nf]
+            set step [dict get $::geometry $cell pitch]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set xs [expr {$x + [dict get $::geometry $cell stripe_x] + $k * $step}]
+                set terminal [expr {$k % 2 ? $source : $drain}]
+                tap $name $terminal $xs $yc 0.2
+            }
+            # Short gates are joined in Metal2, and one riser serves four
+            # fingers. The kit's gate link leaves too little Metal2 space at
+            # 0.5 um, so those fingers rise one by one.
+            set every [expr {[dict get $::geometry $cell l] < 0.3 ? 4 : 1}]
+            for {set k 0} {$k < $nf} {incr k $every} {
+                set xp [expr {$x + [dict get $::geometry $cell pad_x] + $k * $step}]
+                tap $name $gate $xp [expr {$y + [dict get $::geometry $cell pad_y]}]
+            }
+        } else {
+            lassign $device cell x upper lower
+            place $cell $x $yc
+            foreach terminal [list $upper $lower] end {top bottom} {
+                if {[dict exists $slots $terminal]} {
+                    tap $name $terminal $x [expr {$yc + [dict get $::geometry $cell $end]}]
+                }
+            }
+        }
+    }
+    dict set ::extent $name [list $left $low $right $high $yc]
+    if {$tie eq "ntap"} {
+        rect nwell [expr {$left - 0.4}] [expr {$low + 0.3}] [expr {$right + 0.4}] $high
+    }
+    if {$tie in {ptap ntap}} {
+        lappend ::ties [list $tie [expr {$low + 0.9}] $left $right]
+    }
+    set cursor [expr {$high + 0.6}]
+    return $yc
+}
+
+# Metal2 link between two resistor pads of one band
+proc jumper {band cell x0 x1 end} {
+    set y [expr {[lindex [dict get $::extent $band] 4] + [dict get $::geometry $cell $end]}]
+    rect m2 [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}]
+}
+
+# Packs devices outwards from x = -gap on the main side and mirrors them.
+# A spec is {cell drain source gate} with names local to one amplifier.
+proc pair {specs {gap 1.0}} {
+    set devices {}
+    set x [expr {-$gap}]
+    foreach spec $specs {
+        lassign $spec cell drain source gate
+        lassign [dict get $::geometry $cell bbox] x0 y0 x1 y1
+        set centre [expr {$x - $x1}]
+        lappend devices [list $cell $centre [net A $drain] [net A $source] [net A $gate]]
+        lappend devices [list $cell [expr {-$centre}] [net B $drain] [net B $source] [net B $gate]]
+        set x [expr {$centre + $x0 - 0.6}]
+    }
+    return $devices
+}
+
+# Common-centroid array of 16 units and four dummies in two rows
+proc array_row {order top bottom dummy spacing drain source gate} {
+    set devices {}
+    set column 0
+    foreach unit [split $order ""] {
+        set x [expr {($column - 4.5) * $spacing}]
+        switch $unit {
+            A {lappend devices [list $top $x [net A $drain] [net A $source] [net A $gate]]}
+            B {lappend devices [list $bottom $x [net B $drain] [net B $source] [net B $gate]]}
+            D {lappend devices [list $top $x $dummy $dummy $dummy#gate]}
+        }
+        incr column
+    }
+    return $devices
+}
+
+# ---- device cells ----------------------------------------------------------
+set load_t  [mos pmos 5 0.5 2 t]
+set load_b  [mos pmos 5 0.5 2 b]
+set casc_t  [mos nmos 5 0.25 8 t]
+set casc_b  [mos nmos 5 0.25 8 b]
+set input_t [mos nmos 5 0.5 2 t]
+set input_b [mos nmos 5 0.5 2 b]
+set clamp   [mos pmos 5 0.13 20 t]
+set clampin [mos pmos 10 0.13 20 t]
+set holdp   [mos pmos 5 0.13 4 t]
+set biasp   [mos pmos 10 0.13 2 t]
+set parkp   [mos pmos 1 0.13 1 t]
+set holdn   [mos nmos 5 0.13 4 t]
+set biasn   [mos nmos 10 0.13 2 t]
+set parkn   [mos nmos 1 0.13 1 t]
+set shiftn  [mos nmos 2 0.13 1 t]
+set rf      [resistor rppd 1.0 10.8]
+set rq      [resistor rppd 10.0 0.5]
+set rdiv    [resistor rhigh 0.5 5.5]
+set cf      [capacitor 13.7]
+set cclamp  [capacitor 18.0]
+set cdummy  [capacitor 25.65]
+
+load tia_pair -silent
+box 0 0 0 0
+set tracks [dict create]
+set spines [dict create]
+set slots  [dict create]
+set ties   {}
+
+# ---- capacitors ------------------------------------------------------------
+set capacitors {}
+set half_cf [lindex [dict get $geometry $cf bbox] 2]
+set half_cclamp [lindex [dict get $geometry $cclamp bbox] 2]
+set half_cdummy [lindex [dict get $geometry $cdummy bbox] 2]
+set plate_top [expr {2 * $half_cdummy}]
+set x_cf [expr {1.0 + $half_cf}]
+set x_cclamp [expr {$x_cf + $half_cf + 1.5 + $half_cclamp}]
+foreach side {A B} sign {-1 1} {
+    lappend capacitors [list $cf [expr {$sign * $x_cf}] [net $side sum] [net $side fb]]
+    lappend capacitors [list $cclamp [expr {$sign * $x_cclamp}] [net $side clamp_gate] vss]
+}
+
+# ---- resistor band ---------------------------------------------------------
+# Level shift, feedback and quench resistors sit side by side near the axis;
+# the clamp divider runs outwards. Pad links carry the inner nodes.
+set cursor [expr {$plate_top + 4.0}]
+set resistors {}
+set x_rq [expr {7.5 + 2.0 + 5.0}]
+set x_div [expr {$x_rq + 5.0 + 1.5}]
+foreach side {A B} sign {-1 1} {
+    lappend resistors [list $rf [expr {$sign * 1.5}] [net $side sum] [net $side fb]]
+    lappend resistors [list $rf [expr {$sign * 3.5}] [net $side sum] shift1]
+    lappend resistors [list $rf [expr {$sign * 5.5}] shift2 shift1]
+    lappend resistors [list $rf [expr {$sign * 7.5}] shift2 [net $side shift3]]
+    lappend resistors [list $rq [expr {$sign * $x_rq}] [net $side sum] [net $side apd]]
+    for {set k 0} {$k < 9} {incr k} {
+        set upper [expr {$k == 2 ? [net $side clamp_gate] : ($k == 8 ? "vss" : "")}]
+        set lower [expr {$k == 0 ? "vcm" : ""}]
+        lappend resistors [list $rdiv [expr {$sign * ($x_div + 1.3 * $k)}] $upper $lower]
+    }
+}
+band res $resistors {} \
+    [list [both sum] [both clamp_gate] vss] \
+    [list [both fb] [both shift3] [both apd] vcm] \
+    ptap
+foreach sign {-1 1} {
+    jumper res $rf [expr {$sign * 3.5}] [expr {$sign * 5.5}] bottom
+    jumper res $rf [expr {$sign * 5.5}] [expr {$sign * 7.5}] top
+    for {set k 0} {$k < 8} {incr k} {
+        set end [expr {$k % 2 ? "bottom" : "top"}]
+        jumper res $rdiv [expr {$sign * ($x_div + 1.3 * $k)}] [expr {$sign * ($x_div + 1.3 * ($k + 1))}] $end
+    }
+}
+
+# ---- switch and clamp bands ------------------------------------------------
+band hold_n [pair [list \
+        [list $holdn sum vcm hold] \
+        [list $holdn out vcm hold] \
+        [list $shiftn shift3 vss hold_b]]] \
+    [list [both shift3] -0.9 vss -0.3 [both sum] 0.3 vcm 0.9 [both out] 1.5] \
+    {hold hold_b} {} ptap
+band bias_n [pair [list \
+        [list $biasn load_gate vbp hold_b] \
+        [list $biasn cascode_gate vbc hold_b] \
+        [list $parkn cascode_gate vss hold]]] \
+    [list [both cascode_gate] -0.9 vss -0.3 [both load_gate] 0.3 vbp 0.9 vbc 1.5] \
+    {hold_b hold} {} ptap
+set cursor [expr {$cursor + 1.0}]
+band bias_p [pair [list \
+        [list $holdp sum vcm hold_b] \
+        [list $holdp out vcm hold_b] \
+        [list $biasp load_gate vbp hold] \
+        [list $biasp cascode_gate vbc hold] \
+        [list $parkp load_gate vdd hold_b]]] \
+    [list [both load_gate] -0.9 vdd -0.3 [both sum] 0.3 vcm 0.9 [both out] 1.5 \
+        vbp -1.5 [both cascode_gate] 2.1 vbc -2.1] \
+    {hold_b hold} {} ntap
+band clamp_p [pair [list \
+        [list $clamp vss sum out] \
+        [list $clampin vss sum clamp_gate]]] \
+    [list [both sum] 0.9 vss -0.9] \
+    [list [both out] [both clamp_gate]] {} ntap
+
+# ---- matched arrays --------------------------------------------------------
+set first  DABBAABBAD
+set second DBAABBAABD
+set cursor [expr {$cursor + 1.0}]
+foreach row {input_1 input_2} order [list $first $second] {
+    band $row [array_row $order $input_t $input_b vss 2.6 drain vss sum] \
+        [list [net A drain] 0.9 [net B drain] -0.9 vss 0.3] \
+        [list [net A sum] vss#gate] [list [net B sum]] ring
+}
+set ring_top [expr {$cursor - 0.3}]
+foreach row {cascode_1 cascode_2} order [list $first $second] {
+    band $row [array_row $order $casc_t $casc_b vss 5.84 out drain cascode_gate] \
+        [list [net A out] 0.9 [net B out] -0.9 [net A drain] 1.5 [net B drain] -1.5 vss 0.3] \
+        [list [net A cascode_gate] vss#gate] [list [net B cascode_gate]] ptap
+}
+set cursor [expr {$cursor + 1.0}]
+foreach row {load_1 load_2} order [list $first $second] {
+    band $row [array_row $order $load_t $load_b vdd 2.6 out vdd load_gate] \
+        [list [net A out] 0.9 [net B out] -0.9 vdd 0.3] \
+        [list [net A load_gate] vdd#gate] [list [net B load_gate]] ntap
+}
+
+# ---- channels --------------------------------------------------------------
+# Spines of one amplifier's own nets run in its channel; shared nets get a
+# spine in both channels.
+set reach 0.0
+dict for {band box} $extent {
+    lassign $box left low right high
+    set reach [expr {max($reach, -$left, $right)}]
+}
+set reach [expr {max($reach, $x_cclamp + $half_cclamp)}]
+set channel {}
+set index 0
+foreach name {sum out drain load_gate cascode_gate clamp_gate shift3 vss vdd vcm vbp vbc hold hold_b} {
+    set x [expr {$reach + 1.2 + 0.8 * $index}]
+    foreach side {A B} sign {-1 1} {
+        dict lappend channel [net $side $name] [expr {$sign * $x}]
+    }
+    incr index
+}
+set outer [expr {$reach + 1.2 + 0.8 * $index}]
+
+# ---- substrate and well ties -----------------------------------------------
+foreach tie $ties {
+    lassign $tie kind y left right
+    set supply [expr {$kind eq "ptap" ? "vss" : "vdd"}]
+    setbox $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    if {$kind eq "ptap"} {
+        sg13g2::subconn_draw
+    } else {
+        paint nsc
+        setbox [expr {$left - 0.07}] [expr {$y - 0.22}] [expr {$right + 0.07}] [expr {$y + 0.22}]
+        paint nsd
+    }
+    set xs [dict get $channel $supply]
+    rect m1 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs 1] + 0.25}] [expr {$y + 0.15}]
+    foreach x $xs {
+        stack $x $y
+        spine_add $supply $x $y
+    }
+}
+
+# Guard ring around the input array, tied down at its lower edge
+lassign [dict get $extent input_1] left low
+set ring_left [expr {$left - 0.6}]
+setbox $ring_left [expr {$low + 0.9}] [expr {-$ring_left}] $ring_top
+sg13g2::subconn_guard_draw
+set y [expr {$low + 0.9}]
+set xs [dict get $channel vss]
+rect m1 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs 1] + 0.25}] [expr {$y + 0.15}]
+foreach x $xs {
+    stack $x $y
+    spine_add vss $x $y
+}
+
+# ---- capacitors and their spines -------------------------------------------
+# Each plate leaves upwards: the bottom plate (Metal5) through a tab, the top
+# plate (TopMetal1) through TopVia1 onto a Metal5 island. A short spine takes
+# both to their tracks in the resistor band.
+set x_dummy [expr {$outer + 1.5 + $half_cdummy}]
+lappend capacitors [list $cdummy $x_dummy [net B apd] vss]
+foreach capacitor $capacitors {
+    lassign $capacitor cell x upper lower
+    set half [lindex [dict get $geometry $cell bbox] 2]
+    set y [expr {$plate_top - $half}]
+    place $cell $x $y
+    set sign [expr {$x < 0 ? -1 : 1}]
+    set x_top [expr {$x - $sign * 2.0}]
+    set x_bottom [expr {$x + $sign * 2.0}]
+    rect m6 [expr {$x_top - 1.0}] $y [expr {$x_top + 1.0}] [expr {$plate_top + 3.0}]
+    setbox [expr {$x_top - 0.31}] [expr {$plate_top + 1.99}] [expr {$x_top + 0.31}] [expr {$plate_top + 2.61}]
+    sg13g2::via5_draw
+    cut 4 $x_top [expr {$plate_top + 2.3}]
+    rect m5 [expr {$x_bottom - 0.5}] [expr {$plate_top - 0.2}] [expr {$x_bottom + 0.5}] [expr {$plate_top + 0.9}]
+    cut 4 $x_bottom [expr {$plate_top + 0.6}]
+    foreach terminal [list $upper $lower] x_spine [list $x_top $x_bottom] y0 [list [expr {$plate_top + 2.3}] [expr {$plate_top + 0.6}]] {
+        spine_add $terminal $x_spine $y0
+        set ytrack [track_add res $terminal $x_spine]
+        spine_add $terminal $x_spine $ytrack
+        cut 3 $x_spine $ytrack
+    }
+}
+
+# ---- tracks to channel spines ----------------------------------------------
+dict for {key xs} $tracks {
+    lassign [split $key ,] band slot
+    set y [dict get $slots $band $slot]
+    set name [lindex [split $slot #] 0]
+    if {[dict exists $channel $name]} {
+        foreach x [dict get $channel $name] {
+            lappend xs $x
+            spine_add $name $x $y
+            cut 3 $x $y
+        }
+    }
+    set xs [lsort -real $xs]
+    if {[lindex $xs end] - [lindex $xs 0] < 0.3} {
+        lappend xs [expr {[lindex $xs 0] + 0.3}]
+    }
+    rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+}
+
+dict for {key ys} $spines {
+    lassign [split $key ,] name x
+    set ys [lsort -real $ys]
+    rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
+}
+
+# ---- ports -----------------------------------------------------------------
+proc port_label {name layer x y} {
+    setbox $x $y $x $y
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+set index 1
+foreach name {apd summ sumr outp outn fbp fbn vbp vbc hold hold_b vcm vdd vss} {
+    set found 0
+    dict for {key ys} $spines {
+        lassign [split $key ,] spine x
+        if {$spine eq $name} {
+            port_label $name metal4 $x [lindex [lsort -real $ys] 0]
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        dict for {key xs} $tracks {
+            lassign [split $key ,] band track
+            if {$track eq $name} {
+                port_label $name metal3 [lindex $xs 0] [dict get $slots $band $name]
+                break
+            }
+        }
+    }
+}
+
+save tia_pair
+select top cell
+puts "tia_pair: [boxmicrons]"
+gds write $root/build/gds/tia_pair.gds
+
+# ---- resistor implant layers -----------------------------------------------
+# Magic's GDS leaves out EXTBlock (111/0) of rppd and rhigh and the nSD
+# (7/0) of rhigh, without which neither is a resistor. They are added to the
+# resistor cells here, over the poly and its resistor body grown by 0.18 um and over the pSD.
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+grow = int(round(0.18 / layout.dbu))
+poly, body, psd = layout.layer(5, 0), layout.layer(128, 0), layout.layer(14, 0)
+extblock, nsd = layout.layer(111, 0), layout.layer(7, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith(("rppd", "rhigh")):
+        resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
+        cell.shapes(extblock).insert(resistor.merged().sized(grow))
+    if cell.name.startswith("rhigh"):
+        cell.shapes(nsd).insert(db.Region(cell.shapes(psd)))
+layout.write(sys.argv[1])
+} $root/build/gds/tia_pair.gds
+quit -noprompt
