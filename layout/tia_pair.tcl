@@ -155,8 +155,12 @@ proc both {name} {
 # ---- tracks and spines -----------------------------------------------------
 # A track is a Metal3 line of one net in one band; it grows to cover every
 # point added to it. A spine is a Metal4 line at a fixed x. A slot named
-# net#what is a second track of that net in the same band.
+# net#what is a second track of that net in the same band. A band without
+# its own slot for a net uses the slot of the band it borrows from.
 proc track_add {band net x} {
+    if {![dict exists $::slots $band $net]} {
+        set band [dict get $::lender $band]
+    }
     dict lappend ::tracks $band,$net $x
     return [dict get $::slots $band $net]
 }
@@ -193,7 +197,7 @@ proc band {name devices centre above below tie} {
         set top [expr {max($top, $y1 - $offset)}]
         set bottom [expr {min($bottom, $y0 - $offset)}]
     }
-    set margin [expr {$tie eq "" ? 0.45 : 1.5}]
+    set margin [expr {$tie in {"" nwell} ? 0.45 : 1.5}]
     set yc [expr {$cursor + $margin + [llength $below] * $pitch + 0.15 - $bottom}]
     set slots [dict create]
     foreach {names offset} $centre {
@@ -256,7 +260,7 @@ proc band {name devices centre above below tie} {
         }
     }
     dict set ::extent $name [list $left $low $right $high $yc]
-    if {$tie eq "ntap"} {
+    if {$tie in {ntap nwell}} {
         rect nwell [expr {$left - 0.4}] [expr {$low + 0.3}] [expr {$right + 0.4}] $high
     }
     if {$tie in {ptap ntap}} {
@@ -288,8 +292,10 @@ proc pair {specs {gap 1.0}} {
     return $devices
 }
 
-# Common-centroid array of 16 units and four dummies in two rows
-proc array_row {order top bottom dummy spacing drain source gate} {
+# One row of a common-centroid array. A units take their gates from the top
+# and B units from the bottom.
+proc array_row {order cells dummy spacing drain source gate} {
+    lassign $cells top bottom end
     set devices {}
     set column 0
     foreach unit [split $order ""] {
@@ -297,11 +303,28 @@ proc array_row {order top bottom dummy spacing drain source gate} {
         switch $unit {
             A {lappend devices [list $top $x [net A $drain] [net A $source] [net A $gate]]}
             B {lappend devices [list $bottom $x [net B $drain] [net B $source] [net B $gate]]}
-            D {lappend devices [list $top $x $dummy $dummy $dummy#gate]}
+            D {lappend devices [list $end $x $dummy $dummy $dummy#gate]}
         }
         incr column
     }
     return $devices
+}
+
+# Two rows of 16 units and four dummies. Each amplifier's units in the upper
+# row stand where the other's stand in the lower row, and the tracks of the
+# two rows mirror about the shared dummy gate track between them, so main
+# and replica see the same wiring.
+proc array_pair {rows cells dummy spacing drain source gate centres tie} {
+    global first second
+    lassign $rows lower upper
+    lassign $cells top bottom
+    band $lower [array_row $first [list $top $bottom $top] $dummy $spacing $drain $source $gate] \
+        [lindex $centres 0] [list [net A $gate] $dummy#gate] [list [net B $gate]] $tie
+    set ::cursor [dict get $::slots $lower $dummy#gate]
+    dict set ::lender $upper $lower
+    band $upper [array_row $second [list $top $bottom $bottom] $dummy $spacing $drain $source $gate] \
+        [lindex $centres 1] [list [net A $gate]] [list [net B $gate]] \
+        [expr {$tie eq "ntap" ? "nwell" : ""}]
 }
 
 # ---- device cells ----------------------------------------------------------
@@ -323,7 +346,7 @@ set shiftn  [mos nmos 2 0.13 1 t]
 set rf      [resistor rppd 1.0 10.8]
 set rq      [resistor rppd 10.0 0.5]
 set rdiv    [resistor rhigh 0.5 5.5]
-set cf      [capacitor 13.7]
+set cf      [capacitor 15.0]
 set cclamp  [capacitor 18.0]
 set cdummy  [capacitor 25.65]
 
@@ -332,6 +355,7 @@ box 0 0 0 0
 set tracks [dict create]
 set spines [dict create]
 set slots  [dict create]
+set lender [dict create]
 set ties   {}
 
 # ---- capacitors ------------------------------------------------------------
@@ -386,12 +410,6 @@ band hold_n [pair [list \
         [list $shiftn shift3 vss hold_b]]] \
     [list [both shift3] -0.9 vss -0.3 [both sum] 0.3 vcm 0.9 [both out] 1.5] \
     {hold hold_b} {} ptap
-band bias_n [pair [list \
-        [list $biasn load_gate vbp hold_b] \
-        [list $biasn cascode_gate vbc hold_b] \
-        [list $parkn cascode_gate vss hold]]] \
-    [list [both cascode_gate] -0.9 vss -0.3 [both load_gate] 0.3 vbp 0.9 vbc 1.5] \
-    {hold_b hold} {} ptap
 set cursor [expr {$cursor + 1.0}]
 band bias_p [pair [list \
         [list $holdp sum vcm hold_b] \
@@ -412,27 +430,33 @@ band clamp_p [pair [list \
 set first  DABBAABBAD
 set second DBAABBAABD
 set cursor [expr {$cursor + 1.0}]
-foreach row {input_1 input_2} order [list $first $second] {
-    band $row [array_row $order $input_t $input_b vss 2.6 drain vss sum] \
-        [list [net A drain] 0.9 [net B drain] -0.9 vss 0.3] \
-        [list [net A sum] vss#gate] [list [net B sum]] ring
-}
+array_pair {input_1 input_2} [list $input_t $input_b] vss 2.6 drain vss sum [list \
+    [list [net A drain] 0.9 [net B drain] -0.9 vss  0.3] \
+    [list [net A drain] 0.9 [net B drain] -0.9 vss -0.3]] ring
 set ring_top [expr {$cursor - 0.3}]
-foreach row {cascode_1 cascode_2} order [list $first $second] {
-    band $row [array_row $order $casc_t $casc_b vss 5.84 out drain cascode_gate] \
-        [list [net A out] 0.9 [net B out] -0.9 [net A drain] 1.5 [net B drain] -1.5 vss 0.3] \
-        [list [net A cascode_gate] vss#gate] [list [net B cascode_gate]] ptap
-}
+array_pair {cascode_1 cascode_2} [list $casc_t $casc_b] vss 5.84 out drain cascode_gate [list \
+    [list [net A out] 1.5 [net B out] -1.5 [net A drain] 0.9 [net B drain] -0.9 vss  0.3] \
+    [list [net A out] 1.5 [net B out] -1.5 [net A drain] 0.9 [net B drain] -0.9 vss -0.3]] ptap
 set cursor [expr {$cursor + 1.0}]
-foreach row {load_1 load_2} order [list $first $second] {
-    band $row [array_row $order $load_t $load_b vdd 2.6 out vdd load_gate] \
-        [list [net A out] 0.9 [net B out] -0.9 vdd 0.3] \
-        [list [net A load_gate] vdd#gate] [list [net B load_gate]] ntap
-}
+array_pair {load_1 load_2} [list $load_t $load_b] vdd 2.6 out vdd load_gate [list \
+    [list [net A out] 1.5 [net B out] -1.5 vdd  0.3] \
+    [list [net A out] 1.5 [net B out] -1.5 vdd -0.3]] ntap
+
+# ---- bias switches ---------------------------------------------------------
+# The bias switches carry no signal net, so they sit above the loads and off
+# the path of the summing node and output spines.
+set cursor [expr {$cursor + 1.0}]
+band bias_n [pair [list \
+        [list $biasn load_gate vbp hold_b] \
+        [list $biasn cascode_gate vbc hold_b] \
+        [list $parkn cascode_gate vss hold]]] \
+    [list [both cascode_gate] -0.9 vss -0.3 [both load_gate] 0.3 vbp 0.9 vbc 1.5] \
+    {hold_b hold} {} ptap
 
 # ---- channels --------------------------------------------------------------
 # Spines of one amplifier's own nets run in its channel; shared nets get a
-# spine in both channels.
+# spine in both channels. The summing node, output and cascode node run
+# inside the arrays instead, at an x that all their bands reach anyway.
 set reach 0.0
 dict for {band box} $extent {
     lassign $box left low right high
@@ -440,8 +464,13 @@ dict for {band box} $extent {
 }
 set reach [expr {max($reach, $x_cclamp + $half_cclamp)}]
 set channel {}
+foreach {name x} {sum 2.5 out 5.5 drain 7.0} {
+    foreach side {A B} sign {-1 1} {
+        dict lappend channel [net $side $name] [expr {$sign * $x}]
+    }
+}
 set index 0
-foreach name {sum out drain load_gate cascode_gate clamp_gate shift3 vss vdd vcm vbp vbc hold hold_b} {
+foreach name {load_gate cascode_gate clamp_gate shift3 vss vdd vcm vbp vbc hold hold_b} {
     set x [expr {$reach + 1.2 + 0.8 * $index}]
     foreach side {A B} sign {-1 1} {
         dict lappend channel [net $side $name] [expr {$sign * $x}]

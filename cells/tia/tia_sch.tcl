@@ -10,7 +10,7 @@ array set p {
   in_w 10u  in_l 0.5u  in_ng 2
   casc_w 40u  casc_l 0.25u  casc_ng 8
   rs_n 3  rs_sw_w 2u
-  rf_l 10.8u  cf_w 13.7u  cf_l 13.7u
+  rf_l 10.8u  cf_w 15.0u  cf_l 15.0u
   rq_w 10u  rq_l 0.5u
   clamp_w 100u  clamp_l 0.13u  clamp_ng 20
   hold_w 20u  hold_l 0.13u  hold_ng 4
@@ -44,7 +44,7 @@ for {set i 0} {$i < $p(nin)} {incr i} {
 set x0 [expr {max($p(np),$p(nin))*160 + 200}]
 schematic::note $x0 -640 "Rf 2.85 kohm, w=1u like R_B"
 schematic::res Rf [expr {$x0+40}] -520 sum fb 1u $p(rf_l)
-schematic::note [expr {$x0+200}] -600 "Cf 0.28 pF, plus the clamp overlap: Q near 0.55"
+schematic::note [expr {$x0+200}] -600 "Cf 0.34 pF, plus the clamp overlap: Q near 0.55 with the drawn wiring"
 schematic::cap Cf [expr {$x0+240}] -520 sum fb $p(cf_w) $p(cf_l)
 schematic::note $x0 -420 "R_Q 20 ohm: pole near 8 GHz with C_PD"
 schematic::res Rq [expr {$x0+40}] -320 apd sum $p(rq_w) $p(rq_l)
