@@ -45,7 +45,13 @@ foreach side {xmain xrepl} {
     append script "let gm = [probe $side min 1 gm]\necho \"result gm \$&gm\"\n"
 }
 
-set netlist [ngspice::drop_subckt [ngspice::read_text [need SIGNOFF_NETLIST]] {tia_pair tia}]
+# The extracted pair is flat, so only a schematic netlist defines tia.
+set netlist [ngspice::read_text [need SIGNOFF_NETLIST]]
+set names   {tia_pair}
+if {[regexp -nocase -line {^\s*\.subckt\s+tia\s} $netlist]} {
+    lappend names tia
+}
+set netlist [ngspice::drop_subckt $netlist $names]
 set deck "headroom on the tia schematic
 [ngspice::read_text [need SIGNOFF_HEADER]]
 $netlist

@@ -142,3 +142,81 @@ A second reading of the plan and the specification gave the case below.
        locked row, the trim search and the loop included, runs with the
        extracted pair. ``signoff/tia_pair.toml`` judges the pair's DRC, LVS
        and extraction.
+
+3 Review of the first channel
+=============================
+
+The first channel, with every block as a schematic at the five corners, was
+read as at a design review: netlists, operating points and waveforms, with
+short runs of single benches. Every transistor row was met. The findings
+below are faults that no row saw, with the repair now in the design and the
+test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The cascode units sat in triode at ff_hot (Vds - Vdsat of -108 mV)
+       and had 6 to 12 mV at tt, ss_hot and ff_cold, because ``out`` sits at
+       the input unit's V_GS and both Vdsat did not fit under it. The 1 dB
+       compression of the DC transimpedance was 55 uA at ff_hot.
+     - serious
+     - ``out`` lifted to 1.33 V_GS by R_S (three Rf units from ``sum`` to
+       vss, open in hold); cascode units four times the input W/L; the
+       generator's cascode diode a half cascode unit and R_C 4.5 kohm.
+       Failure note 1.9.
+     - ``headroom`` (tia schematic under each corner's models), row
+       ``cascode_margin`` of 30 mV or more at every corner; ``make
+       crossings``; ``make linear`` records the 1 dB compression at the five
+       corners.
+   * - 13
+     - In power-down 10 uA into ``apd`` moved vdiff by 140 mV at ss_cold,
+       and 1 mA lifted ``sum`` 0.53 to 0.72 V above vdd and dragged vcm,
+       because the 1 um hold gates were nearly off at mid-rail and nothing
+       took the APD current.
+     - serious
+     - Hold gates of 20 um (ng=4). An input clamp, a 200 um PMOS from
+       ``sum`` to vss with its gate at 6/9 of vcm, opens about 0.2 V above
+       vcm. Failure note 1.10.
+     - ``pd_hold`` at every corner, rows ``powerdown_hold`` (outputs within
+       20 mV of the vcm pin at 10 uA) and ``powerdown_clamp`` (``sum`` at or
+       below vdd at 1 mA); ``pair_hold`` on the drawn pair alone, row
+       ``hold_resistance``.
+   * - 14
+     - At ss_cold 5 mA lifted ``sum`` to 1.128 V, above the 1.08 V supply.
+       The datasheet and the failure notes claimed more than had been run.
+     - moderate
+     - The input clamp of 13 also limits ``sum`` while awake. The documents
+       now state the runs behind each figure. Failure note 1.11.
+     - ``overload`` in CI at all five corners, row ``overload_clamp``
+       (``sum`` at or below vdd at 5 mA).
+   * - 15
+     - ``wake`` judged the final level within 20 % of the awake operating
+       point, 8 mV wide at code -15. A slow branch on vbtn passed at
+       0.162 us while vdiff was 3.4 mV off 1 us after release.
+     - bench
+     - Settling is measured against the awake operating point that the deck
+       solves, and the level at the end of the run must lie within 0.5 mV of
+       it.
+     - ``wake`` (row ``wakeup``); the same slow branch (3 Mohm and 1 nF on
+       vbtn) now fails the row at tt with 2.10 us, recorded in
+       ``doc/runs/wake_slow_vbtn_tt.txt``.
+   * - 16
+     - The datasheet gave Cf as 0.25 pF and the schematic note 0.29 pF. The
+       untrimmed offset sigma was given without its sample count.
+     - minor
+     - Cf is given once, as drawn (0.34 pF). The sigma is stated with its
+       12 samples.
+     - Datasheet, section 4.
+
+Probes of devices inside the pair do not survive extraction, because the
+extracted netlist renumbers its devices. The trim command therefore checks
+that each summing node sits within 10 % of the generator's N unit diode
+voltage, and ``gm_rf`` moved from ``ac`` to ``headroom``, which reads the
+tia schematic.
