@@ -14,7 +14,7 @@ xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
 * awake
-save vdd i(v.xtb.vsup) xtb.xdut.xcore.rdy
+save vdd i(v.xtb.vsup) i(v.xtb.vvcm) xtb.xdut.xcore.rdy
 tran 1n 1u
 let rdy_v = v(xtb.xdut.xcore.rdy)
 let vddv = v(vdd)
@@ -26,6 +26,10 @@ else
   meas tran p_avg avg psup from=0.5u to=1u
   let active_mw = p_avg*1e3
   echo "active_mw = $&active_mw"
+  let icm = -i(v.xtb.vvcm)
+  meas tran icm_avg avg icm from=0.5u to=1u
+  let active_vcm_ua = icm_avg*1e6
+  echo "active_vcm_ua = $&active_vcm_ua"
 end
 
 * power-down, from its own operating point
@@ -36,5 +40,9 @@ let isup = -i(v.xtb.vsup)
 meas tran i_avg avg isup from=200n to=300n
 let pd_ua = i_avg*1e6
 echo "pd_ua = $&pd_ua"
+let icm = -i(v.xtb.vvcm)
+meas tran icm_pd avg icm from=200n to=300n
+let pd_vcm_ua = icm_pd*1e6
+echo "pd_vcm_ua = $&pd_vcm_ua"
 .endc
 .end
