@@ -220,3 +220,59 @@ extracted netlist renumbers its devices. The trim command therefore checks
 that each summing node sits within 10 % of the generator's N unit diode
 voltage, and ``gm_rf`` moved from ``ac`` to ``headroom``, which reads the
 tia schematic.
+
+4 Review of the repairs
+=======================
+
+The repairs of findings 12 and 13 add a level shift, an input clamp with a
+divider from vcm, and wider hold gates, so a reader with no part in them
+reviewed them against the specification and the plan, with runs of the
+schematic at single corners. Headroom, linear range, the clamp in active
+mode, wake-up, power-down vdd current, noise and matching were found sound.
+The cases below were found in power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Power-down, 5 mA for 20 ns at ss_cold: ``out`` is held at vcm, so
+       only the input clamp works, and the APD current that reaches the vcm
+       pin lifts the clamp's gate. ``sum`` peaks at 1.251 V, 171 mV above
+       vdd.
+     - major
+     - Not reached. Three attempts are recorded in failure note 1.13; the
+       best kept state peaks at 1.239 V.
+     - ``pd_hold`` prints ``sum_headroom_5ma_mv``, row
+       ``powerdown_clamp_5ma``, on the pending list with its figure.
+   * - 18
+     - Power-down, 1 mA at ss_cold: the vcm pin and both held outputs swing
+       from 0.545 to 0.984 V, and the hold was judged against the pin, which
+       moves with them.
+     - moderate
+     - The hold row is now judged against the vcm source behind 1 kohm
+       (15.9 mV at ss_cold with 10 uA). Removing the hold gates of ``sum``
+       cut the pin's swing to 0.13 V but is not built, see 1.13.
+     - ``pd_hold`` row ``powerdown_hold``; ``pd_hold`` prints
+       ``vcm_pin_peak_v``.
+   * - 19
+     - The divider and the clamp's leakage draw 24 uA from vcm in
+       power-down at ff_hot (12 uA awake). The vdd row does not count it.
+     - moderate
+     - None yet. The datasheet states the vcm current, so that a vcm made
+       from vdd on the chip is budgeted.
+     - ``supply`` prints ``active_vcm_ua`` and ``pd_vcm_ua``.
+   * - 20
+     - The estimated wire loads of the pair were removed from
+       ``tia_pair.spice``, so runs of the schematic pair had no wiring.
+     - minor
+     - Every configuration now simulates the extracted pair. Only
+       ``headroom`` reads the schematic, for a DC operating point, which the
+       capacitance-only extraction leaves as it is.
+     - ``[[cell]]`` layout keys in ``signoff/rumapdfront.toml`` and
+       ``benches/crossings.toml``.

@@ -159,3 +159,29 @@ samples at tt went from 0.55 to 1.78 mV. The trimmed residual is
 unchanged (0.52 mV at tt), and the stretch row of 4 mV is still met.
 Wider R_S units would halve their share. They were not drawn, because Rf
 keeps the width of R_B and its share would remain.
+
+1.13 Power-down clamp at 5 mA
+-----------------------------
+
+A fresh reading of the power-down repair of 1.10 found that 5 mA for 20 ns
+into ``apd`` in power-down still lifts ``sum`` above vdd at ss_cold. In
+power-down ``out`` is held at vcm, so the out-gated clamp stays off, and the
+current that reaches the vcm pin through the hold gate of ``sum`` lifts the
+pin and with it the divider that sets the clamp's gate. Three attempts are
+recorded (``pd_hold`` at ss_cold, schematic):
+
+* The design as built, hold gates of 20 um on ``sum`` and ``out`` and a
+  200 um clamp: ``sum`` peaks at 1.239 V, 159 mV above vdd, and the vcm pin
+  at 1.13 V.
+* Without the hold gates of ``sum``, which is then held through Rf and a
+  40 um hold gate on ``out``: ``sum`` peaks at 1.167 V and the vcm pin at
+  0.675 V. The outputs stay within 16 mV of the vcm pin at 10 uA.
+* The same with a 300 um clamp and divider units of 36 kohm: 1.064 V at
+  ff_hot, but the transient at ss_cold did not finish.
+
+The cause is the window at 1.08 V. The clamp must stay off with ``sum`` at
+vcm (0.54 V), which sets a gate near 2/3 vcm at ff_hot, where |Vtp| is
+lowest, and at ss_cold it then needs about 0.7 V of source-gate voltage to
+sink 5 mA. A gate reference that tracks |Vtp| would widen the window. The
+design keeps the first state, which meets every row of 1 mA, and the
+5 mA case stays on the pending list with its figure.
