@@ -25,6 +25,7 @@ xdut  apd summ outp outn outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd 0
 +     rumapdfront_core
 
 .control
+save outp outn
 compose clist values 1e-18 50f 100f 150f 200f
 let run = 0
 while run < length(clist)

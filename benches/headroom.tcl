@@ -6,13 +6,6 @@ set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl ngspice.tcl]
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # ---- deck ------------------------------------------------------------------------------
 # The capacitance-only extraction leaves the operating point as it is, but
 # renumbers the devices, so the pair is put back as its schematic here.
@@ -46,14 +39,14 @@ foreach side {xmain xrepl} {
 }
 
 # The extracted pair is flat, so only a schematic netlist defines tia.
-set netlist [ngspice::read_text [need SIGNOFF_NETLIST]]
+set netlist [ngspice::read_text [ngspice::need SIGNOFF_NETLIST]]
 set names   {tia_pair}
 if {[regexp -nocase -line {^\s*\.subckt\s+tia\s} $netlist]} {
     lappend names tia
 }
 set netlist [ngspice::drop_subckt $netlist $names]
 set deck "headroom on the tia schematic
-[ngspice::read_text [need SIGNOFF_HEADER]]
+[ngspice::read_text [ngspice::need SIGNOFF_HEADER]]
 $netlist
 [ngspice::read_text [file join $root build cells tia_pair.spice]]
 .include $root/spice/rumapdfront.spice
@@ -70,7 +63,7 @@ $script
 .end"
 
 # ---- run ------------------------------------------------------------------------------------
-set found [measure::results [ngspice::run [file join [need SIGNOFF_DIR] op] $deck] \
+set found [measure::results [ngspice::run [file join [ngspice::need SIGNOFF_DIR] op] $deck] \
     {out rf margin_min margin_mcasc gm}]
 set least {}
 foreach kind {margin_min margin_mcasc} {

@@ -11,6 +11,7 @@ xapd  apd 0 apd_model
 xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
+save outp outn xtb.xdut.xcore.rdy vdd
 op
 let rdy_v = v(xtb.xdut.xcore.rdy)
 if rdy_v < v(vdd)/2

@@ -17,6 +17,7 @@ rext  diode apd {rext}
 xtb   apd outp outn pds vdd vcm 0 testbed
 
 .control
+save outp outn
 compose rlist values 0.001 20 50 100 200 400 800 1200 1600
 let bw_last = 0
 let r_last = 0

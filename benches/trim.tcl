@@ -6,13 +6,6 @@ set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl ngspice.tcl]
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # ---- deck ------------------------------------------------------------------------------
 # A live amplifier holds its summing node at the V_GS of an input unit at
 # I_U, which the N unit diode of the generator (n1) repeats. A held one sits
@@ -147,9 +140,9 @@ proc offsets {results tolerance} {
 }
 
 # ---- run -----------------------------------------------------------------------------------
-set header  [ngspice::read_text [need SIGNOFF_HEADER]]
-set netlist [need SIGNOFF_NETLIST]
-set dir     [need SIGNOFF_DIR]
+set header  [ngspice::read_text [ngspice::need SIGNOFF_HEADER]]
+set netlist [ngspice::need SIGNOFF_NETLIST]
+set dir     [ngspice::need SIGNOFF_DIR]
 set corners [measure::corner [ngspice::read_text [file join $root signoff rumapdfront.limits.toml]] tt]
 set ttHeader [measure::tt_header $header $corners]
 
@@ -158,7 +151,7 @@ set search [offsets [simulate [file join $dir search] \
 set code [measure::best_code $search]
 
 set held [offsets [simulate [file join $dir held] \
-    [deck "trim held at [need SIGNOFF_CORNER]" $header \
+    [deck "trim held at [ngspice::need SIGNOFF_CORNER]" $header \
         [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] 0.1]
 
 set stepTt   [expr {([dict get $search 8] - [dict get $search -8])/16.0}]

@@ -63,29 +63,38 @@ The macro has the ports below.
 ---------------
 
 Each amplifier is a cascoded common-source NMOS stage with a PMOS
-current-source load. Rf (rppd, 2.78 kohm) and Cf (cap_cmim, 0.25 pF) close
-the loop from the output to the summing node. The input and load devices
-are eight repeated units of 5 um2 each, so main and replica can be drawn in
-common centroid. A photocurrent into ``apd`` drives outp down, so light
-drives vdiff negative by Zt times the current.
+current-source load. Rf (rppd, 2.85 kohm) and Cf (cap_cmim, 0.34 pF as
+drawn) close the loop from the output to the summing node. The input and
+load devices are eight repeated units of 5 um2 each, drawn with the
+replica's units in one common-centroid array. A photocurrent into ``apd``
+drives outp down, so light drives vdiff negative by Zt times the current.
+
+Because Rf carries no DC current, the output would sit at the input
+device's V_GS, too low for the input and cascode units to both stay
+saturated. A level-shift resistor R_S of three Rf units from the summing
+node to vss draws V_GS/R_S through Rf and lifts the output to
+(1 + Rf/R_S) V_GS, about 0.45 to 0.56 V over the corners. The cascode units
+have four times the input W/L, so every input and cascode unit keeps at
+least 40 mV above its saturation voltage at the five corners.
 
 The quenching resistor R_Q of 20 ohm sits between ``apd`` and the summing
 node. Its pole with the 1 pF APD capacitance lies near 8 GHz, more than ten
 times beyond the real part of the closed-loop pair, so the current response
-stays second order with Q near 0.5, as the rule for the quenching resistor
-in the reference paper requires (D.-H. Ki et al., "Analysis of Quenching
-Resistor Effect to Improve Stability of TIA Circuit for APD", 2022, section
-II.3).
+stays second order, as the rule for the quenching resistor in the reference
+paper requires (D.-H. Ki et al., "Analysis of Quenching Resistor Effect to
+Improve Stability of TIA Circuit for APD", 2022, section II.3).
 
 3.2 Power-down and wake-up
 --------------------------
 
 With pd high the generator is off, both amplifiers are unbiased, and
-transmission gates hold each summing node and output at vcm. The load and
-cascode gates are cut from the bias and pulled to the rails, so no current
-flows through the hold gates from vcm while the bias starts. After pd falls
-the generator starts, raises rdy once its currents are valid, and the
-control logic releases the hold.
+transmission gates of 20 um hold each summing node and output at vcm. R_S is
+switched open, and the load and cascode gates are cut from the bias and
+pulled to the rails, so no current flows through the hold gates from vcm
+while the bias starts. An input clamp, a PMOS of 200 um from the summing node
+to vss with its gate at 6/9 of vcm, opens about 0.2 V above vcm and takes a
+large APD current in power-down. After pd falls the generator starts, raises
+rdy once its currents are valid, and the control logic releases the hold.
 
 3.3 Baseline trim
 -----------------
@@ -101,17 +110,25 @@ once at tt for each part and held at every corner.
 3.4 Overload
 ------------
 
-A wide PMOS from the summing node to vss, gated by the output, is off while
-the two sit at the same level. It conducts once a large APD current has
-driven the output down and keeps the summing node below vdd.
+Two clamps keep the summing node below vdd. A PMOS of 100 um from the
+summing node to vss, gated by the output, is off while the output sits above
+the summing node and conducts once a large APD current has driven the output
+down. The input clamp of section 3.2 also conducts while awake.
 
 4 Characteristics
 =================
 
-The figures below come from the whole ``signoff run`` of the project's
-configuration on 2026-12-25 and are from the schematics, simulated with
-junction areas and estimated wire loads. Nothing has been drawn or
-extracted yet. The corners are listed first.
+The figures below come from the whole ``signoff run`` of
+``signoff/rumapdfront.toml`` on 2026-12-25, with the main and replica pair
+as drawn and extracted (capacitance only) and the generator, the trim DAC
+and the logic as schematics with junction areas and estimated wire loads.
+The sign-off table labels these rows "on the schematic", because only the
+pair is drawn. The rows on the power-down clamp and the overload are from
+``signoff sim`` of ``pd_hold`` and ``overload`` at the five corners on the
+same netlists, after the clamp's gate capacitor went to 1 pF. The corners
+are listed first.
+
+The five corners are those of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -155,48 +172,48 @@ corners, with the corner where it occurs.
      - Specification
      - Unit
    * - Midband transimpedance
-     - 68.12
-     - 67.13 (ff_hot), 68.89 (ss_hot)
+     - 68.04
+     - 67.22 (ff_cold), 68.77 (ss_hot)
      - 66.5 to 69.5
      - dBohm
    * - -3 dB bandwidth, on-chip R_Q
-     - 180.2
-     - 148.0 (ss_hot)
+     - 142.1
+     - 113.3 (ss_cold)
      - 100 min
      - MHz
    * - Step overshoot, 10 uA
-     - 0.82
-     - 1.21 (ff_hot)
+     - 2.09
+     - 2.59 (ff_hot)
      - 5 max
      - %
    * - Phase margin, main loop
-     - 75.0
-     - 74.4 (ff_cold)
+     - 75.9
+     - 74.5 (ff_cold)
      - 60 min
      - deg
    * - Phase margin, replica loop
-     - 75.1
-     - 74.6 (ss_cold)
+     - 75.9
+     - 74.9 (ff_cold)
      - 60 min
      - deg
    * - Phase margin shift, R_Q bypassed
-     - 0.99
-     - 1.09 (ff_cold)
+     - 0.59
+     - 0.66 (ff_cold)
      - 3 max
      - deg
    * - Offset after trim, 12 samples
-     -
-     - 0.49 (ff_cold)
+     - 0.46
+     - 0.73 (ff_hot)
      - 1.5 max
      - mV
-   * - Untrimmed offset sigma, 12 samples
-     - 0.55
-     -
+   * - Untrimmed offset sigma, 12 samples at tt
+     - 1.81
+     - 
      - 4 max
      - mV
    * - Wake-up from PD release to 2 mV
      - 0.21
-     - 0.28 (ss_hot)
+     - 0.29 (ss_hot)
      - 1 max
      - us
    * - Bias start-up from zero supply
@@ -206,33 +223,92 @@ corners, with the corner where it occurs.
      - us
    * - Active power, no light, code 0
      - 1.18
-     - 1.95 (ff_hot)
+     - 1.94 (ff_hot)
      - 7.2 max at tt
      - mW
    * - Power-down supply current
      - 0.005
-     - 0.21 (ff_hot)
+     - 0.22 (ff_hot)
      - 2 max at ff_hot
      - uA
    * - Input noise current, 1 kHz to 100 MHz
-     - 48.5
-     - 55.1 (ss_hot)
+     - 57.9
+     - 66.2 (ss_hot)
      - 80 max at tt
      - nA rms
    * - Pulse transimpedance, whole channel from PD release
-     - 68.12
-     - 67.09 (ff_hot)
+     - 68.05
+     - 67.23 (ff_cold)
      - 66.5 to 69.5
      - dBohm
+   * - Least Vds - Vdsat, input and cascode units (tia schematic)
+     - 57.6
+     - 40.2 (ss_hot)
+     - 30 min (own)
+     - mV
+   * - Power-down hold, 10 uA, from the vcm source
+     - 2.5
+     - 15.9 (ss_cold)
+     - 20 max (own)
+     - mV
+   * - Power-down, 1 mA: vdd less the peak of sum
+     - 226
+     - 75 (ss_cold)
+     - 0 min (own)
+     - mV
+   * - Power-down, 5 mA: vdd less the peak of sum
+     - 39
+     - -97 (ss_cold)
+     - 0 min (own), not met
+     - mV
+   * - Awake, 5 mA: vdd less the peak of sum
+     - 335
+     - 40 (ss_cold)
+     - 0 min (own)
+     - mV
 
 The transimpedance and the step response at the five corners are plotted
-below from the ``ac`` and ``step`` benches on the schematic (``make plots``).
+below from the ``ac`` and ``step`` benches with the extracted pair
+(``make plots``).
 
 .. image:: plots/transimpedance.png
 
 .. image:: plots/step.png
 
-The Cf sweep (``make cf_sweep``, schematic) shows how much margin the
+The linear range is taken from a DC sweep of the APD current at code 0
+(``make linear``, extracted pair). The table gives the current at which the
+incremental transimpedance has fallen by 1 dB, and the level of outp there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Small-signal Zt (ohm)
+     - 1 dB compression (uA)
+     - outp there (V)
+   * - tt
+     - 2526
+     - 135
+     - 0.165
+   * - ss_hot
+     - 2746
+     - 124
+     - 0.186
+   * - ss_cold
+     - 2711
+     - 156
+     - 0.128
+   * - ff_cold
+     - 2297
+     - 144
+     - 0.149
+   * - ff_hot
+     - 2311
+     - 106
+     - 0.217
+
+The Cf sweep (``make cf_sweep``, extracted pair) shows how much margin the
 bandwidth has against added feedback capacitance. The table lists the
 bandwidth and fitted Q for capacitance added in parallel with Cf.
 
@@ -246,32 +322,49 @@ bandwidth and fitted Q for capacitance added in parallel with Cf.
      - Bandwidth ss_hot (MHz)
      - Q ss_hot
    * - 0
-     - 180.2
-     - 0.59
-     - 148.0
-     - 0.59
+     - 142.1
+     - 0.64
+     - 114.9
+     - 0.64
    * - 50
-     - 158.6
-     - 0.55
-     - 131.8
-     - 0.55
+     - 129.3
+     - 0.61
+     - 105.6
+     - 0.60
    * - 100
-     - 140.6
-     - 0.51
-     - 118.1
-     - 0.52
+     - 117.9
+     - 0.58
+     - 97.2
+     - 0.58
    * - 150
-     - 125.8
-     - 0.48
-     - 106.5
-     - 0.49
+     - 107.9
+     - 0.55
+     - 89.8
+     - 0.55
    * - 200
-     - 113.5
-     - 0.45
-     - 96.8
-     - 0.46
+     - 99.1
+     - 0.52
+     - 83.1
+     - 0.53
 
-5 Application
+5 Layout
+========
+
+The main and replica pair (``tia_pair``) is drawn by ``layout/tia_pair.tcl``
+in Magic from the kit's device generators. It measures 137.5 um by
+158.9 um (21,850 um2). The input, cascode and load units of both amplifiers
+form three common-centroid arrays (ABBA in two rows, with dummies at the
+ends), the replica is the mirror image of the main amplifier, and a guard
+ring surrounds the input array. The extracted wiring adds 141 fF to each
+summing node and 152 fF to each output, equal between main and replica
+within 0.4 %. The pair passes the kit's DRC and an LVS match in
+``signoff/tia_pair.toml``. The project's own script measures the
+latch-up tie distance (14.6 um at most, limit 20 um) and the wide-metal
+spacing rules with no violation.
+
+.. image:: plots/tia_pair.png
+
+6 Application
 =============
 
 The APD anode connects to ``apd`` and its cathode to the high-voltage bias
@@ -279,10 +372,10 @@ off chip, which should be bypassed close to the package. Photocurrent then
 flows into ``apd`` and drives vdiff negative.
 
 Any resistance between the APD and the pin (package, bond wire, an ESD
-resistor) adds to R_Q and moves its pole towards the closed-loop pair. The
-largest external series resistance for which the bandwidth row still holds
-is given below, from ``make rq_sweep`` on the schematic. The table lists the
-bandwidth at each added resistance.
+resistor) adds to R_Q and moves its pole towards the closed-loop pair.
+The largest external series resistance for which the bandwidth row still
+holds is given below, from ``make rq_sweep`` with the extracted pair. The
+table lists the bandwidth at each added resistance.
 
 .. list-table::
    :header-rows: 1
@@ -292,34 +385,34 @@ bandwidth at each added resistance.
      - Bandwidth tt (MHz)
      - Bandwidth ss_hot (MHz)
    * - 0
-     - 180.2
-     - 148.0
+     - 142.1
+     - 114.9
    * - 100
-     - 169.3
-     - 140.6
+     - 136.6
+     - 111.4
    * - 200
-     - 158.8
-     - 133.5
+     - 130.9
+     - 107.7
    * - 400
-     - 139.9
-     - 120.2
+     - 119.8
+     - 100.4
    * - 800
-     - 110.6
-     - 98.4
-   * - 1200
-     - 89.9
-     - 82.1
+     - 99.9
+     - 86.7
    * - largest for 100 MHz
-     - 1005
-     - 770
+     - 799
+     - 411
 
-The bandwidth row therefore holds with up to 770 ohm in series with the APD.
-The overshoot falls as the resistance grows, so the pulse response stays
-critically damped or slower.
+The bandwidth row therefore holds with up to 411 ohm in series with the
+APD. The overshoot falls as the resistance grows, so the pulse response
+stays damped.
 
-``vcm`` should be driven at about vdd/2 from a source of 1 kohm or less.
-The hold gates draw up to 19 uA from it in power-down and during wake-up
-(``wake`` at ff_cold, schematic).
+``vcm`` should be driven at about vdd/2 from a source of 1 kohm or less, in
+active mode as well as in power-down, because the input clamp takes its gate
+from it. The clamp divider and the clamp's leakage draw up to 12 uA from
+``vcm`` awake and 24 uA in power-down (``supply`` at ff_hot, extracted
+pair), and the hold gates draw up to 66 uA during wake-up (``wake`` at tt).
+A ``vcm`` made from vdd on the chip adds this current to the supply.
 
 Each output may be loaded with up to 150 fF, the discriminator input for
 which the characteristics hold.
@@ -329,30 +422,32 @@ supply, with pd low and no light, as the code that brings vdiff closest to
 0 V. It is then held at every supply and temperature. The output must not
 be used until 1 us after pd falls.
 
-Pulses of 1 and 5 mA for 20 ns keep the summing node below vdd. At 5 mA
-it peaks at 0.89 V at tt and 1.04 V at ss_hot, and the output returns to
-within 2 mV of its baseline 8.0 ns (tt) and 9.2 ns (ss_hot) after the end
-of the pulse (``make overload``, schematic).
+Awake, pulses of 5 mA for 20 ns keep the summing node at least 40 mV
+below vdd at the five corners (``overload``), and the output returns to
+within 2 mV of its baseline 8 to 12 ns after the pulse. In power-down,
+1 mA keeps the summing node below vdd at every corner, but 5 mA lifts it
+97 mV above vdd at ss_cold and 73 mV at ss_hot (``pd_hold``). APD currents
+above 1 mA should therefore be avoided while pd is high.
 
-6 Verification status
+7 Verification status
 =====================
 
-The verdict of the whole ``signoff run`` is SIGNOFF OPEN: every binding
-row that has a bench is met on the schematic at all five corners, and the
-macro is not signed off. Only SIGNOFF PASS signs it off. The items below are
-open and stand on the project's pending list.
+The verdict of the whole ``signoff run`` of the macro is SIGNOFF OPEN, and
+the macro is not signed off. Only SIGNOFF PASS signs it off. Every binding
+row that has a bench is met at all five corners with the extracted pair,
+and ``signoff/tia_pair.toml`` ends in SIGNOFF PASS (DRC, LVS, extraction,
+area and hold resistance). The items below are open and stand on the
+project's pending list.
 
-* The main and replica pair is not drawn, so no DRC, LVS or extraction has
-  run. Transimpedance and bandwidth are binding on the extracted layout and
-  are met on the schematic only.
 * The behavioural model and its bench, which give the model's bandwidth
   error and the ratio of the R_Q pole, are not built.
 * The control logic exists as kit standard cells simulated as transistors.
   Its RTL, its self-checking bench, its reset test and its place-and-route
   flow are not built.
-* The run at the crossings of the ranges (slow and cold, fast and hot at
-  low supply) and the own check of the substrate-tie and wide-metal spacing
-  rules have not been done.
+* The power-down clamp at 5 mA is not met at ss_cold and ss_hot (own row).
 
-The planted faults of the bias start-up and of rdy are caught by the
-start-up and wake-up rows in the same run.
+The crossings of the ranges (``make crossings``, extracted pair, recorded
+in ``doc/runs/``) met every row except the power-down clamp at 1 mA with
+ss transistors and bcs passives at -20 C, which led to the 1 pF clamp gate
+capacitor. The planted faults of the bias start-up, of rdy and of the
+layout are caught.

@@ -134,7 +134,8 @@ and a gate at vcm needs 0.55 V of source-gate voltage to sink 1 mA, more
 than the 0.54 V between vcm and vdd at ss_cold. The hold gates are now
 20 um (ng=4, about 2.5 kohm at ss_cold), and an input clamp, a PMOS of
 200 um from ``sum`` to vss, has its gate at 6/9 of vcm from a divider of
-rhigh units with 0.5 pF against the coupling of its Cgs. It opens about
+rhigh units with a capacitor against the coupling of its Cgs (1 pF, see
+1.15). It opens about
 0.2 V above vcm. At ss_cold the outputs now stay within 10.7 mV of the
 vcm pin at 10 uA, and ``sum`` peaks at 1.052 V at 1 mA (``pd_hold``,
 schematic). The divider draws about 4 uA from vcm for each amplifier.
@@ -185,3 +186,30 @@ lowest, and at ss_cold it then needs about 0.7 V of source-gate voltage to
 sink 5 mA. A gate reference that tracks |Vtp| would widen the window. The
 design keeps the first state, which meets every row of 1 mA, and the
 5 mA case stays on the pending list with its figure.
+
+1.14 Power-down transient crawled at ss_cold with the extracted pair
+--------------------------------------------------------------------
+
+With the drawn pair extracted, ``channel`` at ss_cold took 24 minutes,
+against 3 minutes at the other corners. Its first 50 ns, all in
+power-down, took 147 s at ss_cold and 9 s at tt. At -20 C the leakage
+currents of the held nodes lie far below the default current tolerance of
+1 pA, and the step control shrank the time step to follow them. An
+absolute current tolerance of 100 pA (``abstol=1e-10``), far below the
+power-down supply current that the row judges (0.22 uA at ff_hot),
+brought the whole bench at ss_cold to 137 s with the same pulse
+transimpedance (68.671 dBohm). The option is set for every bench of the
+macro. The power-down current at the cold corners, about 0.5 nA, is
+printed by a stretch row only and is no closer than a factor of 5 to the
+tolerance.
+
+1.15 Power-down clamp at the crossing of slow transistors and low-ohmic passives
+--------------------------------------------------------------------------------
+
+The crossings run (``make crossings``) found one row missed. With ss
+transistors, bcs resistors and capacitors, 1.08 V and -20 C, 1 mA in
+power-down lifted ``sum`` 22 mV above vdd (extracted pair). The clamp's
+Cgs couples the rising summing node into its gate, and with the smaller bcs
+capacitors the 0.5 pF on the gate held it less firmly. The gate capacitor
+is now 1 pF (cap_cmim 25 um by 25 um). On the schematic at that crossing
+the peak went from 27 mV above vdd to 32 mV below it.

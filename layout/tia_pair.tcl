@@ -347,7 +347,7 @@ set rf      [resistor rppd 1.0 10.8]
 set rq      [resistor rppd 10.0 0.5]
 set rdiv    [resistor rhigh 0.5 5.5]
 set cf      [capacitor 15.0]
-set cclamp  [capacitor 18.0]
+set cclamp  [capacitor 25.0]
 set cdummy  [capacitor 25.65]
 
 load tia_pair -silent

@@ -6,6 +6,14 @@ package provide rumap_ngspice 1.0
 
 namespace eval ::ngspice {}
 
+# The value of an environment variable that signoff sets for a command bench
+proc ::ngspice::need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
 proc ::ngspice::read_text {path} {
     set f [open $path]
     set text [read $f]

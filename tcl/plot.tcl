@@ -9,7 +9,7 @@ set corners {tt ss_hot ss_cold ff_cold ff_hot}
 # ---- kinds of plot
 set kinds {
     ac {
-        title  "Transimpedance, outp minus outn (schematic)"
+        title  "Transimpedance, outp minus outn (extracted pair)"
         xlabel "Frequency (Hz)"
         ylabel "Transimpedance (dBohm)"
         using  {1:(20*log10($2))}
@@ -21,7 +21,7 @@ set kinds {
         }
     }
     step {
-        title  "Differential output for a 10 uA input step (schematic)"
+        title  "Differential output for a 10 uA input step (extracted pair)"
         xlabel "Time (ns)"
         ylabel "vdiff (mV)"
         using  {($1*1e9):($2*1e3)}

@@ -15,7 +15,7 @@ array set p {
   clamp_w 100u  clamp_l 0.13u  clamp_ng 20
   hold_w 20u  hold_l 0.13u  hold_ng 4
   inclamp_w 200u  inclamp_ng 20
-  div_top 3  div_bottom 6  div_l 5.5u  div_cap 18u
+  div_top 3  div_bottom 6  div_l 5.5u  div_cap 25u
   gate_w 20u  gate_l 0.13u  gate_ng 2  park_w 1u
 }
 array set p [lrange $argv 1 end]
@@ -93,7 +93,7 @@ for {set i 0} {$i < $taps} {incr i} {
   if {$n == $p(div_top)} { set b clamp_gate }
   schematic::res Rdiv$n [expr {$x2+200+$i*100}] -400 $a $b 0.5u $p(div_l) rhigh
 }
-schematic::note $x2 -300 "Clamp gate: 18 kohm rhigh units, 0.5 pF against the coupling of the clamp's Cgs"
+schematic::note $x2 -300 "Clamp gate: 18 kohm rhigh units, 1 pF against the coupling of the clamp's Cgs"
 schematic::cap Cclamp [expr {$x2+200}] -200 clamp_gate vss $p(div_cap) $p(div_cap)
 
 schematic::write_sch [file join $outdir tia.sch]
