@@ -122,11 +122,10 @@ The figures below come from the whole ``signoff run`` of
 ``signoff/rumapdfront.toml`` on 2026-12-25, with the main and replica pair
 as drawn and extracted (capacitance only) and the generator, the trim DAC
 and the logic as schematics with junction areas and estimated wire loads.
-The sign-off table labels these rows "on the schematic", because only the
-pair is drawn. The rows on the power-down clamp and the overload are from
-``signoff sim`` of ``pd_hold`` and ``overload`` at the five corners on the
-same netlists, after the clamp's gate capacitor went to 1 pF. The corners
-are listed first.
+The sign-off table labels these rows "met on the schematic", while the
+cells of each run show the pair as extracted by Magic. The headroom row
+reads the tia schematic for its operating point, and the start-up row
+simulates the generator alone. The corners are listed first.
 
 The five corners are those of the specification.
 
@@ -178,12 +177,12 @@ corners, with the corner where it occurs.
      - dBohm
    * - -3 dB bandwidth, on-chip R_Q
      - 142.1
-     - 113.3 (ss_cold)
+     - 113.2 (ss_cold)
      - 100 min
      - MHz
    * - Step overshoot, 10 uA
-     - 2.09
-     - 2.59 (ff_hot)
+     - 2.10
+     - 2.61 (ff_hot)
      - 5 max
      - %
    * - Phase margin, main loop
@@ -202,13 +201,13 @@ corners, with the corner where it occurs.
      - 3 max
      - deg
    * - Offset after trim, 12 samples
-     - 0.46
-     - 0.73 (ff_hot)
+     - 0.49
+     - 0.78 (ff_hot)
      - 1.5 max
      - mV
    * - Untrimmed offset sigma, 12 samples at tt
-     - 1.81
-     - 
+     - 1.69
+     -
      - 4 max
      - mV
    * - Wake-up from PD release to 2 mV

@@ -246,8 +246,8 @@ The cases below were found in power-down.
        pin lifts the clamp's gate. ``sum`` peaks at 1.251 V, 171 mV above
        vdd.
      - major
-     - Not reached. Three attempts are recorded in failure note 1.13; the
-       best kept state peaks at 1.239 V.
+     - Not reached. Four attempts are recorded in failure note 1.13; the
+       kept state, with 1 pF on the clamp's gate, peaks at 1.177 V.
      - ``pd_hold`` prints ``sum_headroom_5ma_mv``, row
        ``powerdown_clamp_5ma``, on the pending list with its figure.
    * - 18

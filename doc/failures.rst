@@ -156,8 +156,8 @@ in CI at all five corners, and at ss_cold 5 mA gives a peak of 1.050 V
 The level shift of 1.9 passes V_GS/R_S, about 45 uA, through Rf, so a
 mismatch between the two amplifiers' Rf or R_S moves vdiff by about
 0.13 V times the relative error. The untrimmed offset sigma over the 12
-samples at tt went from 0.55 to 1.78 mV. The trimmed residual is
-unchanged (0.52 mV at tt), and the stretch row of 4 mV is still met.
+samples at tt went from 0.55 to 1.69 mV. The trimmed residual is
+unchanged (0.49 mV at tt), and the stretch row of 4 mV is still met.
 Wider R_S units would halve their share. They were not drawn, because Rf
 keeps the width of R_B and its share would remain.
 
@@ -179,13 +179,16 @@ recorded (``pd_hold`` at ss_cold, schematic):
   0.675 V. The outputs stay within 16 mV of the vcm pin at 10 uA.
 * The same with a 300 um clamp and divider units of 36 kohm: 1.064 V at
   ff_hot, but the transient at ss_cold did not finish.
+* The design as built with the clamp's gate capacitor raised from 0.5 to
+  1 pF (see 1.15): 1.177 V at ss_cold and 1.153 V at ss_hot, extracted
+  pair. At tt and at the fast corners ``sum`` stays below vdd.
 
 The cause is the window at 1.08 V. The clamp must stay off with ``sum`` at
 vcm (0.54 V), which sets a gate near 2/3 vcm at ff_hot, where |Vtp| is
 lowest, and at ss_cold it then needs about 0.7 V of source-gate voltage to
 sink 5 mA. A gate reference that tracks |Vtp| would widen the window. The
-design keeps the first state, which meets every row of 1 mA, and the
-5 mA case stays on the pending list with its figure.
+design keeps the last state, which meets every row of 1 mA, and the 5 mA
+case stays on the pending list with its figure.
 
 1.14 Power-down transient crawled at ss_cold with the extracted pair
 --------------------------------------------------------------------

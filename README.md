@@ -25,35 +25,44 @@ sg13_lv devices only.
                                     |                |
  C_dummy 1 pF (cap_cmim) --------> tia (replica) <---+
                                     +---------------------o outn  (150 fF)
- vcm o----> hold switches inside each tia, closed in power-down
+ vcm o----> hold switches inside each tia, closed in power-down,
+            and the divider of each tia's input clamp
 ```
 
 ## Results
 
 The table below is the row table (`spec/table.md`) of the whole
-`signoff run signoff/rumapdfront.toml` in the CI run of 2026-12-25 on a
-clean clone, copied unchanged. Its verdict was SIGNOFF OPEN. Every figure comes from the schematics, simulated
-with junction areas and estimated wire loads, since no layout has been
-drawn or extracted yet. The rows marked "not measured" have no bench yet and
-stand on the pending list, which CI prints with the reason for each.
+`signoff run signoff/rumapdfront.toml` of 2026-12-25 on the committed
+design, copied unchanged. Its verdict was SIGNOFF OPEN. The main and
+replica pair is drawn and extracted (capacitance only) in every bench that
+holds it; the generator, the trim DAC and the logic are schematics with
+junction areas and estimated wire loads. The sign-off table labels such
+rows "met on the schematic". The exceptions are the start-up row, whose
+bench holds the generator alone, the cascode margin, which reads the tia
+schematic for its operating point, and the rule rows, which read the drawn
+GDS. The rows marked "not measured" have no bench yet, and they stand on
+the pending list with the unmet power-down clamp at 5 mA. CI prints that
+list with the reason for each. `signoff run signoff/tia_pair.toml`, the
+drawn pair alone, ended in SIGNOFF PASS (DRC, LVS, extraction, an area of
+21,850 um2 and a hold resistance of 0.60 kohm at ss_hot).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| midband transimpedance, outp minus outn per APD current, with the on-chip R_Q | at least 66.5, at most 69.5 | 68.889 | dBohm | ss_hot | 67.126 | 68.889 | met on the schematic |
-| -3 dB bandwidth of the transimpedance, with the on-chip R_Q | at least 100 | 148 | MHz | ss_hot | 148 | 220.07 | met on the schematic |
-| overshoot of the differential output for a 10 uA input step | at most 5 | 1.2127 | % | ff_hot | 0.74648 | 1.2127 | met on the schematic |
-| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.4922 | mV | ff_cold sample 2 | 0.0021 | 0.4922 | met on the schematic |
-| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.2828 | us | ss_hot | 0.11227 | 0.2828 | met on the schematic |
-| supply power, active, no light, trim code 0 | at most 7.2 | 1.1844 | mW | tt | 1.1844 | 1.1844 | met on the schematic |
-| vdd current with PD high | at most 2 | 0.21445 | uA | ff_hot | 0.21445 | 0.21445 | met on the schematic |
-| input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 48.462 | nA | tt | 48.462 | 48.462 | met on the schematic (stretch) |
-| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 0.54928 | mV | tt, sigma of 12 samples | 0.54928 | 0.54928 | met on the schematic (stretch) |
-| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.122 | dBohm | tt | 68.122 | 68.122 | met on the schematic |
-| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 67.093 | dBohm | ff_hot | 67.093 | 68.89 | met on the schematic |
-| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.355 | deg | ff_cold | 74.355 | 78.001 | met on the schematic |
-| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.557 | deg | ss_cold | 74.557 | 78.31 | met on the schematic |
-| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 1.0863 | deg | ff_cold | 0.7478 | 1.0863 | met on the schematic |
-| constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20924 | us | ss_hot | 0.10073 | 0.20924 | met on the schematic |
+| midband transimpedance, outp minus outn per APD current, with the on-chip R_Q | at least 66.5, at most 69.5 | 67.218 | dBohm | ff_cold | 67.218 | 68.769 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, with the on-chip R_Q | at least 100 | 113.22 | MHz | ss_cold | 113.22 | 175.15 | met on the schematic |
+| overshoot of the differential output for a 10 uA input step | at most 5 | 2.6073 | % | ff_hot | 1.9852 | 2.6073 | met on the schematic |
+| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.7786 | mV | ff_hot sample 1 | 0.0264 | 0.7786 | met on the schematic |
+| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.2885 | us | ss_hot | 0.11504 | 0.2885 | met on the schematic |
+| supply power, active, no light, trim code 0 | at most 7.2 | 1.1754 | mW | tt | 1.1754 | 1.1754 | met on the schematic |
+| vdd current with PD high | at most 2 | 0.21978 | uA | ff_hot | 0.21978 | 0.21978 | met on the schematic |
+| input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 57.907 | nA | tt | 57.907 | 57.907 | met on the schematic (stretch) |
+| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 1.6917 | mV | tt, sigma of 12 samples | 1.6917 | 1.6917 | met on the schematic (stretch) |
+| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.053 | dBohm | tt | 68.053 | 68.053 | met on the schematic |
+| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.781 | dBohm | ss_hot | 67.227 | 68.781 | met on the schematic |
+| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.487 | deg | ff_cold | 74.487 | 77.232 | met on the schematic |
+| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.837 | deg | ff_cold | 74.837 | 76.949 | met on the schematic |
+| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 0.6603 | deg | ff_cold | 0.4894 | 0.6603 | met on the schematic |
+| constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20906 | us | ss_hot | 0.10059 | 0.20906 | met on the schematic |
 | magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
 | R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 |  |  |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -61,9 +70,20 @@ stand on the pending list, which CI prints with the reason for each.
 | routing and design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 55.138 | nA | ss_hot | 43.745 | 55.138 | met on the schematic (stretch) |
-| supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.9452 | mW | ff_hot | 0.698 | 1.9452 | met on the schematic (stretch) |
-| vdd current with PD high, at every corner | at most 2 | 0.21445 | uA | ff_hot | 0.00049846 | 0.21445 | met on the schematic (stretch) |
+| least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 40.15 | mV | ss_hot | 40.15 | 70.95 | met on the schematic |
+| power-down, 10 uA DC into apd: largest distance of outp or outn from the vcm source behind 1 kohm | at most 20 | 15.868 | mV | ss_cold | 0.042327 | 15.868 | met on the schematic |
+| power-down, 1 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 74.653 | mV | ss_cold | 74.653 | 396.37 | met on the schematic |
+| power-down, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | -96.812 | mV | ss_cold | -96.812 | 190.42 | missed on the schematic |
+| awake, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 0.039927 | V | ss_cold | 0.039927 | 0.51833 | met on the schematic |
+| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 66.231 | nA | ss_hot | 51.858 | 66.231 | met on the schematic (stretch) |
+| supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.936 | mW | ff_hot | 0.68922 | 1.936 | met on the schematic (stretch) |
+| vdd current with PD high, at every corner | at most 2 | 0.21978 | uA | ff_hot | 0.00053542 | 0.21978 | met on the schematic (stretch) |
+| tie_distance | at most 20 | 14.64 | um | tt | 14.64 | 14.64 | met |
+| tie_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| metal1_wide_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| metal2to5_wide_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| wide10_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| topmetal2_wide_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Tools
 
