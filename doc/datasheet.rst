@@ -446,7 +446,9 @@ project's pending list.
 * The power-down clamp at 5 mA is not met at ss_cold and ss_hot (own row).
 
 The crossings of the ranges (``make crossings``, extracted pair, recorded
-in ``doc/runs/``) met every row except the power-down clamp at 1 mA with
-ss transistors and bcs passives at -20 C, which led to the 1 pF clamp gate
-capacitor. The planted faults of the bias start-up, of rdy and of the
-layout are caught.
+in ``doc/runs/``) first missed the power-down clamp at 1 mA with ss
+transistors and bcs passives at -20 C. After the clamp's gate capacitor
+went to 1 pF they meet every row but the power-down clamp at 5 mA, and the
+mended case is kept in ``signoff/crossing.toml``, which ends in SIGNOFF
+PASS. The planted faults of the bias start-up, of rdy and of the layout
+are caught.

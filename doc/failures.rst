@@ -215,4 +215,7 @@ power-down lifted ``sum`` 22 mV above vdd (extracted pair). The clamp's
 Cgs couples the rising summing node into its gate, and with the smaller bcs
 capacitors the 0.5 pF on the gate held it less firmly. The gate capacitor
 is now 1 pF (cap_cmim 25 um by 25 um). On the schematic at that crossing
-the peak went from 27 mV above vdd to 32 mV below it.
+the peak went from 27 mV above vdd to 32 mV below it, and with the
+extracted pair it lies 36 mV below vdd (``make crossings``). The case is
+kept as a row of its own configuration, ``signoff/crossing.toml``, which CI
+runs whole.
