@@ -111,7 +111,7 @@ off. SIGNOFF OPEN means that every failing item is listed in
 at tt. `make check` runs the tcltest suite and `signoff run` on each
 configuration in `signoff/`, then prints the pending list; `.ci/run` calls
 it after installing what it needs. On a clean clone with an empty HOME,
-`.ci/run` took 858 s (14 minutes) on the 8 cores of this machine on
+`.ci/run` took 739 s (12 minutes) on the 8 cores of this machine on
 2026-12-25.
 
 `make layout` draws the pair into `build/gds/tia_pair.gds`. `make sweeps`
