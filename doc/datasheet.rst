@@ -387,8 +387,8 @@ table lists the bandwidth at each added resistance.
      - 142.1
      - 114.9
    * - 100
-     - 136.6
-     - 111.4
+     - 136.5
+     - 111.3
    * - 200
      - 130.9
      - 107.7
@@ -410,7 +410,8 @@ stays damped.
 active mode as well as in power-down, because the input clamp takes its gate
 from it. The clamp divider and the clamp's leakage draw up to 12 uA from
 ``vcm`` awake and 24 uA in power-down (``supply`` at ff_hot, extracted
-pair), and the hold gates draw up to 66 uA during wake-up (``wake`` at tt).
+pair), and the hold gates draw up to 74 uA during wake-up (``wake`` at
+ff_cold).
 A ``vcm`` made from vdd on the chip adds this current to the supply.
 
 Each output may be loaded with up to 150 fF, the discriminator input for
