@@ -49,13 +49,7 @@ set deck "headroom on the tia schematic
 [ngspice::read_text [ngspice::need SIGNOFF_HEADER]]
 $netlist
 [ngspice::read_text [file join $root build cells tia_pair.spice]]
-.include $root/spice/rumapdfront.spice
-.include $root/benches/harness.spice
-
-vpd  pds 0 0
-iapd 0 apd dc 0
-xapd apd 0 apd_model
-xtb  apd outp outn pds vdd vcm 0 testbed
+[ngspice::dark_channel $root]
 
 .control
 $script

@@ -93,13 +93,7 @@ proc deck {title header script} {
     return "$title
 $header
 .include $netlist
-.include $root/spice/rumapdfront.spice
-.include $root/benches/harness.spice
-
-vpd  pds 0 0
-iapd 0 apd dc 0
-xapd apd 0 apd_model
-xtb  apd outp outn pds vdd vcm 0 testbed
+[ngspice::dark_channel $root]
 .nodeset v(xtb.xdut.xcore.vbp)=\{vdd/2\} v(xtb.xdut.xcore.rdy)=\{vdd\}
 
 .control

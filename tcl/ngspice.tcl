@@ -14,6 +14,17 @@ proc ::ngspice::need {name} {
     return $::env($name)
 }
 
+# The macro in its testbed at code 0, pd low and no light
+proc ::ngspice::dark_channel {root} {
+    return ".include $root/spice/rumapdfront.spice
+.include $root/benches/harness.spice
+
+vpd  pds 0 0
+iapd 0 apd dc 0
+xapd apd 0 apd_model
+xtb  apd outp outn pds vdd vcm 0 testbed"
+}
+
 proc ::ngspice::read_text {path} {
     set f [open $path]
     set text [read $f]
