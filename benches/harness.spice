@@ -2,7 +2,7 @@
 * harness.spice   bench fixture around the macro
 * ----------------------------------------------------------------------------
 
-* ---- trim code to pins ------------------------------------------------------------
+* ---- trim code to pins -----------------------------------------------------
 * code is signed, -15 to 15; trim4 high for negative codes
 .param code      = 0
 .param trim_mag  = {min(abs(code), 15)}
@@ -12,7 +12,7 @@
 .param trim_b3   = {floor(trim_mag/8)}
 .param trim_sign = {code < 0 ? 1 : 0}
 
-* ---- logic driver --------------------------------------------------------------------
+* ---- logic driver ----------------------------------------------------------
 * two kit inverters give every logic pin a real edge and source impedance
 .subckt drive in out vddl vss
 xinv1 mid in  vddl vss sg13g2_inv_1
@@ -32,7 +32,7 @@ xd3 s3 trim3 vddl vss drive
 xd4 s4 trim4 vddl vss drive
 .ends trim_drive
 
-* ---- APD and loads ------------------------------------------------------------------
+* ---- APD and loads ---------------------------------------------------------
 * the photodiode's own capacitance and shunt; the discriminator loads each output
 .subckt apd_model apd vss
 cpd apd vss 1p
@@ -44,7 +44,7 @@ clp outp vss 150f
 cln outn vss 150f
 .ends out_load
 
-* ---- testbed ---------------------------------------------------------------------------
+* ---- testbed ---------------------------------------------------------------
 * The macro with its loads, logic drivers and supplies. vddl feeds the
 * logic drivers, so vdd carries only the macro's current. vcm comes through
 * 1 kohm. Decks add the APD model and drive pds (pd ahead of its driver)

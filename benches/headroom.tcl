@@ -6,7 +6,7 @@ set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl ngspice.tcl]
 
-# ---- deck ------------------------------------------------------------------------------
+# ---- deck ------------------------------------------------------------------
 # The capacitance-only extraction leaves the operating point as it is, but
 # renumbers the devices, so the pair is put back as its schematic here.
 set units 8
@@ -56,7 +56,7 @@ $script
 .endc
 .end"
 
-# ---- run ------------------------------------------------------------------------------------
+# ---- run -------------------------------------------------------------------
 set found [measure::results [ngspice::run [file join [ngspice::need SIGNOFF_DIR] op] $deck] \
     {out rf margin_min margin_mcasc gm}]
 set least {}

@@ -43,7 +43,7 @@ if rdy_v < v(vdd)/2
   quit 1
 end
 
-* ---- main with R_Q -------------------------------------------------------------
+* ---- main with R_Q ---------------------------------------------------------
 alterparam vac_m = 1
 reset
 ac dec 50 1meg 20g
@@ -62,7 +62,7 @@ meas ac ph_c find ph at=fc
 let pm_main_deg = 180 + ph_c
 echo "pm_main_deg = $&pm_main_deg"
 
-* ---- main with R_Q bypassed ------------------------------------------------------
+* ---- main with R_Q bypassed ------------------------------------------------
 alterparam iac_m = 0
 alterparam vac_m = 1
 alterparam bypass = 1
@@ -85,7 +85,7 @@ let pm_shift_deg = abs(ac2.pm_main_deg - pm_bypass_deg)
 echo "pm_bypass_deg = $&pm_bypass_deg"
 echo "pm_shift_deg = $&pm_shift_deg"
 
-* ---- replica ------------------------------------------------------------------------
+* ---- replica ---------------------------------------------------------------
 alterparam iac_m = 0
 alterparam bypass = 0
 alterparam vac_r = 1

@@ -18,6 +18,8 @@ if rdy_v < v(vdd)/2
   quit 1
 end
 noise v(outp, outn) iapd dec 20 1k 100meg 1
+setplot noise1
+wrdata noise_curve.dat inoise_spectrum
 setplot noise2
 let inoise_na = inoise_total*1e9
 echo "inoise_na = $&inoise_na"

@@ -1,11 +1,9 @@
 cgm_bias start-up from an all-zero supply
-* ===========================================================================
-* startup.sp  constant-gm bias start-up time
-* ===========================================================================
+* ----------------------------------------------------------------------------
+* startup.sp   constant-gm bias start-up time
+* ----------------------------------------------------------------------------
 
-* ---------------------------------------------------------------------------
-* Supply and generator
-* ---------------------------------------------------------------------------
+* ---- supply and generator --------------------------------------------------
 vsup   vdd      0    pwl(0 0 10n 0 110n {vdd})
 vtie   bias_en  vdd  0
 xbias  vdd 0 bias_en vbp vbc vbtp vbtn rdy cgm_bias
@@ -14,9 +12,7 @@ xbias  vdd 0 bias_en vbp vbc vbtp vbtn rdy cgm_bias
 xmon   imon vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 vmon   imon 0 0
 
-* ---------------------------------------------------------------------------
-* Channel loads
-* ---------------------------------------------------------------------------
+* ---- channel loads ---------------------------------------------------------
 * PMOS loads of both tia on vbp
 xlp0   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xlp1   vdd vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
@@ -93,9 +89,7 @@ xln12  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xln13  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xln14  0 vbtn 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
-* ---------------------------------------------------------------------------
-* Transient and measurement
-* ---------------------------------------------------------------------------
+* ---- transient and measurement ---------------------------------------------
 .control
 set num_threads=1
 tran 1n 3u uic

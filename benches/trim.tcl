@@ -6,7 +6,7 @@ set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl ngspice.tcl]
 
-# ---- deck ------------------------------------------------------------------------------
+# ---- deck ------------------------------------------------------------------
 # A live amplifier holds its summing node at the V_GS of an input unit at
 # I_U, which the N unit diode of the generator (n1) repeats. A held one sits
 # at vcm and a dead one near vss. Only nets outside the drawn pair are
@@ -133,7 +133,7 @@ proc offsets {results tolerance} {
     return $table
 }
 
-# ---- run -----------------------------------------------------------------------------------
+# ---- run -------------------------------------------------------------------
 set header  [ngspice::read_text [ngspice::need SIGNOFF_HEADER]]
 set netlist [ngspice::need SIGNOFF_NETLIST]
 set dir     [ngspice::need SIGNOFF_DIR]

@@ -38,6 +38,8 @@ foreach k 15 -15
   let expected = $expected_s
   let half = $half_s
   meas tran t_release when v(xtb.pd)=half fall=1
+  let after_us = (time - t_release)*1e6
+  wrdata wake_curve_$k after_us vdiff
   meas tran v_end avg vdiff from=2.15u to=2.2u
   meas tran icm_peak max icm from=0 to=2.2u
   let error_v = abs(vdiff - expected)

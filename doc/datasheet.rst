@@ -1,6 +1,6 @@
-.. ----------------------------------------------------------------------------
+.. ---------------------------------------------------------------------------
 .. datasheet.rst   rumapdfront APD front end datasheet
-.. ----------------------------------------------------------------------------
+.. ---------------------------------------------------------------------------
 
 ==========================================
 rumapdfront APD transimpedance front end
@@ -24,6 +24,29 @@ temperature.
 
 The macro is built on IHP SG13G2 with sg13_lv devices only and runs from
 1.08 to 1.32 V over -20 to 85 C.
+
+The block diagram shows the four blocks and the control logic.
+
+::
+
+                trim[4:0]    pd
+                    |         |
+                +---v---------v---+   hold, hold_b, bias_en,
+                |  ctrl (logic)   |   src_en_b[3:0], snk_en[3:0]
+                +---^-------------+----------------------------+
+                    | rdy                                       |
+          +---------+----------+  vbp, vbc      vbtp, vbtn      |
+     vdd  |  cgm_bias          |------------+------------+      |
+     ---->|  constant-gm core  |            |      +-----v-----+|
+          |  trim reference    |            |      | trim_dac  |<
+          |  start-up, rdy     |            |      +-----+-----+
+          +--------------------+            |            |
+     apd o---- R_Q ------------+------> tia (main) ------------o outp  (150 fF)
+                                        |                |
+     C_dummy 1 pF (cap_cmim) --------> tia (replica) <---+
+                                        +---------------------o outn  (150 fF)
+     vcm o----> hold switches inside each tia, closed in power-down,
+                and the divider of each tia's input clamp
 
 2 Ports
 =======
@@ -95,6 +118,8 @@ while the bias starts. An input clamp, a PMOS of 200 um from the summing node
 to vss with its gate at 6/9 of vcm, opens about 0.2 V above vcm and takes a
 large APD current in power-down. After pd falls the generator starts, raises
 rdy once its currents are valid, and the control logic releases the hold.
+The output is within 2 mV of its final value at most 0.30 us after the
+release edge (section 4.5).
 
 3.3 Baseline trim
 -----------------
@@ -105,7 +130,7 @@ units, negative codes sink it through cascoded NMOS units. The unit current
 is I_T = V_T / R_T with R_T of the same rppd as Rf and V_T from a
 temperature-flat reference, so the step follows Zt over process and
 temperature. Code 0 and power-down turn every unit off. The code is chosen
-once at tt for each part and held at every corner.
+once at tt for each part and held at every corner (section 6.4).
 
 3.4 Overload
 ------------
@@ -113,21 +138,21 @@ once at tt for each part and held at every corner.
 Two clamps keep the summing node below vdd. A PMOS of 100 um from the
 summing node to vss, gated by the output, is off while the output sits above
 the summing node and conducts once a large APD current has driven the output
-down. The input clamp of section 3.2 also conducts while awake.
+down. The input clamp of section 3.2 also conducts while awake. Awake,
+pulses of 5 mA for 20 ns keep the summing node at least 40 mV below vdd at
+the five corners, and the output returns to within 2 mV of its baseline 8 to
+12 ns after the pulse (``overload``). In power-down only the input clamp
+works, and 5 mA lifts the summing node above vdd at the slow corners
+(section 6.5).
 
 4 Characteristics
 =================
 
-The figures below come from the whole ``signoff run`` of
-``signoff/rumapdfront.toml`` on 2026-12-25, with the main and replica pair
-as drawn and extracted (capacitance only) and the generator, the trim DAC
-and the logic as schematics with junction areas and estimated wire loads.
-The sign-off table labels these rows "met on the schematic", while the
-cells of each run show the pair as extracted by Magic. The headroom row
-reads the tia schematic for its operating point, and the start-up row
-simulates the generator alone. The corners are listed first.
+4.1 Corners
+-----------
 
-The five corners are those of the specification.
+Every characteristic is given at the five corners of the specification,
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -158,125 +183,225 @@ The five corners are those of the specification.
      - 85
      - most leakage
 
-The characteristics are given at tt and as the worst value over the five
-corners, with the corner where it occurs.
+4.2 Electrical characteristics
+------------------------------
+
+The figures of this section come from the whole ``signoff run`` of
+``signoff/rumapdfront.toml`` on 2026-12-25 on the committed design. Its
+verdict was SIGNOFF OPEN, for the rows listed under verification status.
+In that run the main and replica pair is drawn and extracted (capacitance
+only) in every bench that holds it, the generator and the trim DAC are
+schematics with junction areas and estimated wire loads, and the control
+logic is the netlist of kit cells that synthesis of its RTL gives
+(section 8.2). Two rows
+differ and say so: the headroom row reads the tia schematic for its
+operating point, and the start-up row simulates the generator alone. The
+sign-off table labels every row "met on the schematic", because blocks other
+than the pair stay schematics.
+
+The table gives each figure at tt and its worst value over the five corners
+with the corner where it occurs. Where both bounds of a row are close, both
+ends are given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 20 18 10
+   :widths: 30 10 20 15 8 17
 
    * - Parameter
      - tt
      - Worst (corner)
      - Specification
      - Unit
+     - Status
    * - Midband transimpedance
      - 68.04
      - 67.22 (ff_cold), 68.77 (ss_hot)
      - 66.5 to 69.5
      - dBohm
+     - met
    * - -3 dB bandwidth, on-chip R_Q
      - 142.1
      - 113.2 (ss_cold)
      - 100 min
      - MHz
+     - met
    * - Step overshoot, 10 uA
      - 2.10
      - 2.61 (ff_hot)
      - 5 max
      - %
+     - met
    * - Phase margin, main loop
      - 75.9
      - 74.5 (ff_cold)
      - 60 min
      - deg
+     - met
    * - Phase margin, replica loop
      - 75.9
      - 74.9 (ff_cold)
      - 60 min
      - deg
+     - met
    * - Phase margin shift, R_Q bypassed
      - 0.59
      - 0.66 (ff_cold)
      - 3 max
      - deg
+     - met
    * - Offset after trim, 12 samples
-     - 0.49
-     - 0.78 (ff_hot)
+     - 0.43
+     - 0.70 (ff_hot, sample 3)
      - 1.5 max
      - mV
+     - met
    * - Untrimmed offset sigma, 12 samples at tt
-     - 1.69
+     - 1.60
      -
      - 4 max
      - mV
+     - met (stretch)
    * - Wake-up from PD release to 2 mV
      - 0.21
-     - 0.29 (ss_hot)
+     - 0.30 (ss_hot)
      - 1 max
      - us
-   * - Bias start-up from zero supply
+     - met
+   * - Bias start-up from zero supply (generator alone)
      - 0.15
      - 0.21 (ss_hot)
      - 1 max
      - us
+     - met
    * - Active power, no light, code 0
      - 1.18
      - 1.94 (ff_hot)
      - 7.2 max at tt
      - mW
+     - met
    * - Power-down supply current
      - 0.005
-     - 0.22 (ff_hot)
+     - 0.20 (ff_hot)
      - 2 max at ff_hot
      - uA
+     - met
    * - Input noise current, 1 kHz to 100 MHz
      - 57.9
      - 66.2 (ss_hot)
      - 80 max at tt
      - nA rms
+     - met (stretch)
    * - Pulse transimpedance, whole channel from PD release
      - 68.05
-     - 67.23 (ff_cold)
+     - 67.23 (ff_cold), 68.78 (ss_hot)
      - 66.5 to 69.5
      - dBohm
+     - met
    * - Least Vds - Vdsat, input and cascode units (tia schematic)
      - 57.6
      - 40.2 (ss_hot)
-     - 30 min (own)
+     - 30 min
      - mV
+     - met (own row)
    * - Power-down hold, 10 uA, from the vcm source
      - 2.5
      - 15.9 (ss_cold)
-     - 20 max (own)
+     - 20 max
      - mV
+     - met (own row)
    * - Power-down, 1 mA: vdd less the peak of sum
      - 226
      - 75 (ss_cold)
-     - 0 min (own)
+     - 0 min
      - mV
+     - met (own row)
    * - Power-down, 5 mA: vdd less the peak of sum
      - 39
      - -97 (ss_cold)
-     - 0 min (own), not met
+     - 0 min
      - mV
+     - not met (own row), pending
    * - Awake, 5 mA: vdd less the peak of sum
      - 335
      - 40 (ss_cold)
-     - 0 min (own)
+     - 0 min
      - mV
+     - met (own row)
+
+Rows marked "own row" are the project's own and not the specification's.
+A stretch row is printed and gates nothing.
+
+4.3 Figures against corner
+--------------------------
+
+The key figures were run once more at the five corners with each netlist
+source of the pair, the extracted pair of the sign-off configuration and
+the schematic pair, which carries no wiring (``make corner_plots`` on
+2026-12-25, recorded in ``doc/runs/corners_extracted.txt`` and
+``doc/runs/corners_schematic.txt``). The wiring of the drawn pair costs 3
+to 5 MHz of bandwidth and 2.5 to 2.7 deg of phase margin at every corner,
+and it raises the overshoot from 0.9 to 1.5 % to 2.0 to 2.6 %.
+Transimpedance and power do not move, and the input noise rises by 0.7 to
+1.7 nA.
+
+.. figure:: plots/corners.png
+
+   Midband transimpedance, bandwidth, overshoot, main phase margin, active
+   power and integrated input noise against corner, extracted pair and
+   schematic pair (no wiring), with the limits of the specification
+   (``make corner_plots``, 2026-12-25).
+
+4.4 Frequency and step response
+-------------------------------
 
 The transimpedance and the step response at the five corners are plotted
-below from the ``ac`` and ``step`` benches with the extracted pair
-(``make plots``).
+below.
 
-.. image:: plots/transimpedance.png
+.. figure:: plots/transimpedance.png
 
-.. image:: plots/step.png
+   Transimpedance from the ``ac`` bench at the five corners, extracted pair
+   (``make plots``, 2026-12-25).
+
+.. figure:: plots/step.png
+
+   Differential output for a 10 uA step from the ``step`` bench at the five
+   corners, extracted pair (``make plots``, 2026-12-25).
+
+4.5 Wake-up
+-----------
+
+The wake-up bench releases pd with 10 uA on ``apd``, once at code +15 and
+once at code -15, and measures the time from the release edge until vdiff
+stays within 2 mV of the level that the same circuit solves to awake.
+While the hold is closed, vdiff shows the hold's offset with 10 uA on
+``apd``, up to 11 mV at ss_cold. The hold's release kicks vdiff by up to
+50 mV (ss_cold, code -15), and the kick settles within about 0.1 us.
+
+.. figure:: plots/wake.png
+
+   vdiff after the PD release edge from the ``wake`` bench at the five
+   corners, extracted pair (``make plots``, 2026-12-25).
+
+4.6 Noise
+---------
+
+The input-referred noise current density is plotted below at tt and at the
+corner of the highest integrated noise. Flicker noise dominates below about
+1 MHz. From 1 to 30 MHz the density is about 5 pA/sqrt(Hz), and it rises
+towards the band edge.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise current density at code 0 from the ``noise`` bench
+   at tt and ss_hot, extracted pair (``make plots``, 2026-12-25).
+
+4.7 Linear range
+----------------
 
 The linear range is taken from a DC sweep of the APD current at code 0
-(``make linear``, extracted pair). The table gives the current at which the
-incremental transimpedance has fallen by 1 dB, and the level of outp there.
+(``make linear`` on 2026-12-25, extracted pair, ``doc/runs/linear_*.txt``).
+The table gives the current at which the incremental transimpedance has
+fallen by 1 dB, and the level of outp there. The least is 106 uA, at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +432,12 @@ incremental transimpedance has fallen by 1 dB, and the level of outp there.
      - 106
      - 0.217
 
-The Cf sweep (``make cf_sweep``, extracted pair) shows how much margin the
-bandwidth has against added feedback capacitance. The table lists the
-bandwidth and fitted Q for capacitance added in parallel with Cf.
+4.8 Feedback capacitance margin
+-------------------------------
+
+The Cf sweep (``make cf_sweep`` on 2026-12-25, extracted pair) shows how
+much margin the bandwidth has against added feedback capacitance. The table
+lists the bandwidth and fitted Q for capacitance added in parallel with Cf.
 
 .. list-table::
    :header-rows: 1
@@ -356,15 +484,61 @@ form three common-centroid arrays (ABBA in two rows, with dummies at the
 ends), the replica is the mirror image of the main amplifier, and a guard
 ring surrounds the input array. The extracted wiring adds 141 fF to each
 summing node and 152 fF to each output, equal between main and replica
-within 0.4 %. The pair passes the kit's DRC and an LVS match in
-``signoff/tia_pair.toml``. The project's own script measures the
-latch-up tie distance (14.6 um at most, limit 20 um) and the wide-metal
-spacing rules with no violation.
+within 0.4 %. The generator, the trim DAC and the logic are not drawn.
 
-.. image:: plots/tia_pair.png
+The pair's own sign-off (``signoff run signoff/tia_pair.toml``, 2026-12-25)
+ended in SIGNOFF PASS, and the layout rows of the macro's run of section
+4.2 were all met. Both are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 16 12 10
+
+   * - Check
+     - Result
+     - Limit
+     - Unit
+     - Status
+   * - DRC of the kit's deck
+     - 0 errors
+     - 0
+     -
+     - met
+   * - LVS against the pair's schematic
+     - match
+     - match
+     -
+     - met
+   * - Area of the drawn pair
+     - 21,850
+     - 26,200 max (own)
+     - um2
+     - met
+   * - Resistance from outp, outn, summ or sumr to vcm with hold high, ss_hot
+     - 0.60
+     - 2 max (own)
+     - kohm
+     - met
+   * - Largest distance of N+ outside a well to a substrate tie (LU.b), own script
+     - 14.6
+     - 20 max
+     - um
+     - met
+   * - Wide-metal spacing violations on Metal1, Metal2 to 5 and TopMetal2, own script
+     - 0
+     - 0
+     -
+     - met
+
+.. figure:: plots/tia_pair.png
+
+   The drawn pair, plotted from its GDS by KLayout (``make plots``).
 
 6 Application
 =============
+
+6.1 APD connection and series resistance
+----------------------------------------
 
 The APD anode connects to ``apd`` and its cathode to the high-voltage bias
 off chip, which should be bypassed close to the package. Photocurrent then
@@ -373,83 +547,366 @@ flows into ``apd`` and drives vdiff negative.
 Any resistance between the APD and the pin (package, bond wire, an ESD
 resistor) adds to R_Q and moves its pole towards the closed-loop pair.
 The largest external series resistance for which the bandwidth row still
-holds is given below, from ``make rq_sweep`` with the extracted pair. The
-table lists the bandwidth at each added resistance.
+holds comes from ``rq_sweep`` with the extracted pair (``make rq_sweep`` on
+2026-12-25 at tt and ss_hot, and the same bench by ``signoff sim`` at
+ss_cold on the same date, ``doc/runs/rq_sweep_*.txt``). The table lists the
+bandwidth at each added resistance.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 30
+   :widths: 25 25 25 25
 
    * - External resistance (ohm)
      - Bandwidth tt (MHz)
      - Bandwidth ss_hot (MHz)
+     - Bandwidth ss_cold (MHz)
    * - 0
      - 142.1
      - 114.9
+     - 113.2
    * - 100
      - 136.5
      - 111.3
+     - 109.9
    * - 200
      - 130.9
      - 107.7
+     - 106.5
    * - 400
      - 119.8
      - 100.4
+     - 99.6
    * - 800
      - 99.9
      - 86.7
+     - 86.6
    * - largest for 100 MHz
      - 799
      - 411
+     - 388
 
-The bandwidth row therefore holds with up to 411 ohm in series with the
-APD. The overshoot falls as the resistance grows, so the pulse response
-stays damped.
+The bandwidth row therefore holds with up to 388 ohm in series with the
+APD, set by ss_cold, the corner of the least bandwidth. The overshoot falls
+as the resistance grows, so the pulse response stays damped.
+
+6.2 Common-mode source
+----------------------
 
 ``vcm`` should be driven at about vdd/2 from a source of 1 kohm or less, in
 active mode as well as in power-down, because the input clamp takes its gate
 from it. The clamp divider and the clamp's leakage draw up to 12 uA from
 ``vcm`` awake and 24 uA in power-down (``supply`` at ff_hot, extracted
-pair), and the hold gates draw up to 74 uA during wake-up (``wake`` at
-ff_cold).
-A ``vcm`` made from vdd on the chip adds this current to the supply.
+pair), and the hold gates draw up to 146 uA during wake-up (``wake`` at
+ff_hot). The synthesized logic drives hold from an inv_1 (section 8.2),
+and the earlier logic netlist, with buf_4 and inv_4 hold drivers, drew
+69 uA there. A ``vcm`` made from vdd on the chip adds this current
+to the supply.
+
+6.3 Output load
+---------------
 
 Each output may be loaded with up to 150 fF, the discriminator input for
 which the characteristics hold.
 
+6.4 Trim at test
+----------------
+
 The trim code is found once for each part at room temperature and nominal
-supply, with pd low and no light, as the code that brings vdiff closest to
-0 V. It is then held at every supply and temperature. The output must not
-be used until 1 us after pd falls.
+supply (1.2 V), with no light on the APD. The procedure is:
 
-Awake, pulses of 5 mA for 20 ns keep the summing node at least 40 mV
-below vdd at the five corners (``overload``), and the output returns to
-within 2 mV of its baseline 8 to 12 ns after the pulse. In power-down,
-1 mA keeps the summing node below vdd at every corner, but 5 mA lifts it
-97 mV above vdd at ss_cold and 73 mV at ss_hot (``pd_hold``). APD currents
-above 1 mA should therefore be avoided while pd is high.
+1. Release pd and wait at least 1 us, the wake-up limit.
+2. Apply each code from -15 to +15 in turn and read the settled DC level of
+   vdiff at each.
+3. Keep the code that brings vdiff closest to 0 V for trim[4:0].
 
-7 Verification status
+The ``trim`` bench finds the code in the same way, from DC solves at tt.
+The code is then held at every supply and temperature. Over 12 mismatch
+samples the code chosen at tt leaves at most 0.70 mV at any corner
+(section 4.2). In use, the output must not be read until 1 us after pd
+falls.
+
+6.5 Large APD currents
+----------------------
+
+Awake, the summing node stays below vdd with 5 mA pulses (section 3.4). In
+power-down, 1 mA keeps the summing node below vdd at every corner, but 5 mA
+lifts it 97 mV above vdd at ss_cold and 73 mV at ss_hot (``pd_hold``). APD
+currents above 1 mA should therefore be avoided while pd is high.
+
+7 Real-number model
+===================
+
+7.1 Equations
+-------------
+
+``model/rumapdfront.sv`` is a real-number SystemVerilog model of the macro
+for the chip's own simulations. It was run in Icarus Verilog 13
+(``iverilog -g2012``) only. Its ports are those of section 2, with ``apd``
+and ``vcm`` as real inputs in A and V and ``outp`` and ``outn`` as real
+outputs in V. The APD current reaches the summing node through the R_Q
+pole, passes the loop's far pole, and the closed-loop pair turns it into
+the main output:
+
+.. code-block:: text
+
+   d i_sum / dt = (i_apd - i_sum) / (R_Q C_PD)
+   d i_far / dt = omega_p (i_sum - i_far)
+   v'' + (omega0/Q) v' + omega0^2 v = -omega0^2 Zt i_far
+   outp = VOUT + v / (1 + |v/VSWING|^6)^(1/6)
+   outn = VOUT - OFFSET - k TRIM_STEP
+
+k is the signed code that the enables of the control logic apply, so the
+model decodes the trim through the RTL of section 8 and never from the trim
+pins. The replica output follows a code change with the same pair. While
+hold is high both outputs sit at ``vcm``. The model's rdy rises T_RDY after
+pd falls, and the outputs then settle from ``vcm`` with the pair's own
+response. Each section is integrated by the trapezoidal rule in steps of
+20 ps while the state moves, and the model waits for the next input event
+once every state lies within 1 uV of its final value. An unknown hold or
+enable makes both outputs NaN.
+
+The far pole (OMEGA_P) is the loop's own excess phase, which the pair
+alone cannot carry. Without it the fitted Q came out near 0.72 and the
+model's step overshot twice as far as the transistors'. The swing limit is
+sharper than a tanh, because the transistors' DC transfer has a harder
+knee. At tt its largest error over 0 to 3 mA is 10 mV, against 63 mV for
+a tanh.
+
+7.2 Parameters per corner
+-------------------------
+
+The ``model`` bench fits the parameters at each corner from the
+transistors: omega0, Q, the far pole and Zt from the complex ac response
+from 1 MHz to the -3 dB frequency with the R_Q pole divided out, R_Q from two DC
+solves across it, VSWING from a DC sweep of the APD current to 3 mA, the
+trim step from codes +8 and -8, and VOUT from the operating point. The
+pair is the extracted layout, and the generator, the trim DAC and the logic
+are schematics. The bench then runs the model with these parameters, reads
+its -3 dB bandwidth from the model's own simulated sine response, and
+compares it with the transistors'. T_RDY is not fitted. It stays at 0.2 us,
+inside the transistors' wake-up range of section 4.5. C_PD is the 1 pF of
+the bench APD.
+
+The table gives the fitted parameters and the agreement at each corner,
+from the ``model`` bench of the whole run of 2026-12-25 (extracted pair,
+model simulated in Icarus).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 8 7 8 8 8 8 8 8 9 9 8
+
+Every corner meets the specification's limits of at most 10 % bandwidth
+error and an R_Q pole at least ten times the real part of the pair. The
+planted fault of R_Q drawn 1 um wide instead of 10 um (about 200 ohm) drops
+the pole ratio to 6.5 to 8.8 and is caught at every corner, while the
+transistors' bandwidth still meets its own row.
+
+The bench also checks the model against itself and the transistors. Its
+simulated response stays within 3.3 % (complex) of its own fitted transfer
+function up to 1 GHz (limit 5 %), its midband gain within 0.06 % of the
+transistors' (limit 2 %, with the same sign), and its held and dark output
+levels match. The model's 10 uA step overshoots by 2.00 to 2.63 % over the
+five corners, against 1.99 to 2.61 % for the transistors' ``step`` bench in
+the same run, each within 0.07 points at its corner.
+
+7.3 Long records
+----------------
+
+Two records are too long for CI and are make targets (``make
+pulse_train``, ``make dynamic_range``, recorded in ``doc/runs/``). Each
+fits the model at its corner with the ``model`` bench's code and then runs
+it, at tt and at ss_cold. A few pulses of each are also simulated on the
+transistors at the same corner (extracted pair, PD released, code 0) and
+compared with the model within 2 %.
+
+The pulse train holds 10,000 APD pulses of 20 ns at 1 MHz, with amplitudes
+drawn log-uniform from 1 to 100 uA from a fixed seed. Over the train the
+baseline ahead of each pulse stays exactly put, and the pulse height per
+amplitude stays within 0.42 % of Zt at tt and 0.33 % at ss_cold, where the
+largest pulses approach the swing limit. The first three pulses agree with
+the transistors within 0.33 % at tt and 0.65 % at ss_cold. Neither record
+has a failure.
+
+The dynamic range runs 24 pulse amplitudes from 0.1 uA to 5 mA. The model's
+pulse height falls 1 dB below linear at 166 uA (tt) and 188 uA (ss_cold),
+and saturates at 467 mV (tt) and 530 mV (ss_cold). The table compares five
+amplitudes with the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28
+
+   * - Amplitude
+     - tt, model / transistors (mV)
+     - ss_cold, model / transistors (mV)
+   * - 0.1 uA
+     - 0.2525 / 0.2523
+     - 0.2709 / 0.2703
+   * - 10 uA
+     - 25.25 / 25.27
+     - 27.08 / 27.10
+   * - 100 uA
+     - 251.5 / 254.4
+     - 270.1 / 275.7
+   * - 1 mA
+     - 466.6 / 465.5
+     - 530.3 / 529.1
+   * - 5 mA
+     - 466.6 / 473.9
+     - 530.3 / 534.2
+
+At 100 uA and ss_cold the model is 2.06 % low, which misses the record's
+2 % bound, and the record lists it as its one failure. Near the swing limit
+the transistors' gain rises by about 1.8 % before it compresses, and the
+model's limiter only compresses.
+
+.. figure:: plots/pulse_train.png
+
+   Model pulse heights over the 10,000-pulse train at tt and ss_cold
+   (``make pulse_train``, 2026-12-25, model fitted to the extracted pair).
+
+.. figure:: plots/dynamic_range.png
+
+   Pulse height against APD pulse amplitude, model curve and transistor
+   points (extracted pair) at tt and ss_cold (``make dynamic_range``,
+   2026-12-25).
+
+
+8 Control logic
+===============
+
+8.1 Function
+------------
+
+The control logic ``ctrl`` is combinational SystemVerilog
+(``rtl/ctrl.sv``). It holds the channel until the bias is valid and decodes
+the sign-magnitude trim into the enables of the DAC. Every enable is off in
+hold and at code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Output
+     - Function
+     - Drives
+   * - bias_en
+     - not pd
+     - the switches of the bias generator
+   * - hold
+     - pd or not rdy
+     - the hold gates of both tia, with hold_b
+   * - hold_b
+     - not hold
+     - the hold gates and R_S switches of both tia
+   * - src_en_b[i]
+     - not (hold_b and not trim[4] and trim[i]), low active
+     - the PMOS sources of the trim DAC (codes above 0)
+   * - snk_en[i]
+     - hold_b and trim[4] and trim[i]
+     - the NMOS sinks of the trim DAC (codes below 0)
+
+8.2 Netlist
+-----------
+
+``make netlists`` synthesizes the RTL with the stock OpenROAD flow's own
+synthesis script for the ihp-sg13g2 platform and writes the result as a
+SPICE subcircuit of the kit's standard cells (``tcl/cells.tcl``). Every
+transistor bench of the macro simulates this netlist, so the channel runs
+the logic that the flow places. Synthesis gives 17 cells. The flow
+adds port buffers and a buf_8 on hold when it places the block, so the
+simulated hold edges are slower than the placed ones and the wake-up
+figures of section 4.5 err on the slow side.
+
+8.3 Verification
+----------------
+
+The ``logic`` bench runs two testbenches in Icarus, each once on the RTL and
+once on the synthesized gate netlist with the kit's cell models. The
+self-checking testbench drives every code in both signs with pd and rdy in
+all four states, changes codes while the channel runs, raises pd again
+within the rdy delay, and checks the
+enables against its own decode. Around the model of section 7 it checks
+that each code moves vdiff by the code times the trim step with the right
+sign, that both outputs sit at ``vcm`` while held, and that they return
+after the wake-up delay. The reset test starts every input and state
+unknown, asserts pd, and counts the outputs still unknown (the 11 logic
+outputs and the model's two outputs as NaN).
+
+The ``flow`` bench runs the stock OpenROAD flow on ctrl (``flow/``) to a
+routed block, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners and a 5 % derate. Its constraints time every path from pd,
+rdy and trim to the outputs against a 10 ns virtual clock, with 3 ns of
+wiring budget on each side, a 0.2 ns least input delay for the hold check
+and 0.3 pF on hold and hold_b. The violations count the detailed router's
+DRC and antenna reports and the kit's KLayout DRC of the routed GDS. Only
+the density rules listed in ``flow/density_rules.txt`` are left out,
+because density is judged on the chip after its fill, and the stock fill
+does not reach them on a lone 140 um block. The table gives the figures of
+the whole run of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - Failed checks of the self-checking testbench, RTL and gates
+     - 0
+     - 0 max
+   * - Outputs unknown after pd, RTL, gates and model
+     - 0
+     - 0 max
+   * - Routing, antenna and DRC violations of the routed block
+     - 0
+     - 0 max
+   * - Worst slack, slow corner (hold)
+     - 0.556 ns
+     - 0 min
+   * - Worst slack, fast corner (hold)
+     - 0.349 ns
+     - 0 min
+
+The planted fault of the sign bit decoded the wrong way round is caught by
+the self-checking testbench. The flow's own LVS (``make lvs``) fails as
+installed, and the placed ctrl is not a drawn layout of the macro, so no
+LVS of the routed block is claimed.
+
+9 Verification status
 =====================
 
-The verdict of the whole ``signoff run`` of the macro is SIGNOFF OPEN, and
-the macro is not signed off. Only SIGNOFF PASS signs it off. Every binding
-row that has a bench is met at all five corners with the extracted pair,
-and ``signoff/tia_pair.toml`` ends in SIGNOFF PASS (DRC, LVS, extraction,
-area and hold resistance). The items below are open and stand on the
+The verdict of the whole ``signoff run`` of the macro on 2026-12-25 is
+SIGNOFF OPEN, and the macro is not signed off. Only SIGNOFF PASS signs it
+off. Every binding row of the specification is met at all five corners
+with the extracted pair, the model's agreement and R_Q rows at all five
+corners, and the five logic rows. ``signoff/tia_pair.toml`` ends in SIGNOFF
+PASS (DRC, LVS, extraction, area and hold resistance). The five planted
+faults are caught: the bias start-up removed (start-up and wake-up rows),
+rdy tied low (wake-up), a gate opened in the layout (LVS), R_Q drawn a
+decade too large (R_Q pole ratio 6.9 at tt) and the trim sign decoded the
+wrong way round (logic bench).
+
+One row of the project's own was not met in that run, and it stands on the
 project's pending list.
 
-* The behavioural model and its bench, which give the model's bandwidth
-  error and the ratio of the R_Q pole, are not built.
-* The control logic exists as kit standard cells simulated as transistors.
-  Its RTL, its self-checking bench, its reset test and its place-and-route
-  flow are not built.
-* The power-down clamp at 5 mA is not met at ss_cold and ss_hot (own row).
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Row
+     - Figure in the run of 2026-12-25
+     - Status
+   * - Power-down, 5 mA: vdd less the peak of sum (own row)
+     - -97 mV at ss_cold
+     - not met
+
+The power-down clamp at 5 mA was not reached in four attempts, which are
+recorded in the design failures, section 1.13.
 
 The crossings of the ranges (``make crossings``, extracted pair, recorded
 in ``doc/runs/``) first missed the power-down clamp at 1 mA with ss
 transistors and bcs passives at -20 C. After the clamp's gate capacitor
 went to 1 pF they meet every row but the power-down clamp at 5 mA, and the
 mended case is kept in ``signoff/crossing.toml``, which ends in SIGNOFF
-PASS. The planted faults of the bias start-up, of rdy and of the layout
-are caught.
+PASS.

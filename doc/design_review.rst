@@ -1,6 +1,6 @@
-.. ----------------------------------------------------------------------------
+.. ---------------------------------------------------------------------------
 .. design_review.rst   review findings and where they are covered
-.. ----------------------------------------------------------------------------
+.. ---------------------------------------------------------------------------
 
 =====================================
 rumapdfront design review
@@ -276,3 +276,93 @@ The cases below were found in power-down.
        capacitance-only extraction leaves as it is.
      - ``[[cell]]`` layout keys in ``signoff/rumapdfront.toml`` and
        ``benches/crossings.toml``.
+
+5 Review of the model, the logic and its flow
+=============================================
+
+The real-number model, its per-corner fit, the control logic with its
+testbenches and netlist writer, and the flow script were reviewed by a
+reader with no part in them, against the specification and the plan. Each
+case below was shown with a run or a patched copy. Sound were the source of
+the bandwidth figures (the model's own sine response against the
+transistors' ac sweep at the same corner), the fit on synthetic pairs with
+noise, the R_Q ratio as the specification defines it, the model's
+sequences of pd, rdy and trim, seven slips of the control logic (each
+caught), the reset test's unknown start, and the derate and per-corner
+Liberty of the slack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The pair alone, fitted from 1 MHz to twice the -3 dB frequency,
+       gave Q 0.72 at tt. The model's 10 uA step then overshot by 4.8 %,
+       against 2.1 % on the transistors, and by 5.4 % at ff_hot, beyond
+       the specification's overshoot limit that the transistors meet.
+     - major
+     - The fit takes a third, real pole of the loop (about 800 MHz) with
+       the pair, up to the -3 dB frequency. Q is now 0.65, the bandwidth
+       error at most 0.18 % and the model's overshoot 2.14 % at tt.
+     - ``model`` prints ``overshoot_model_pct`` and ``far_pole_mhz``;
+       ``fit.test`` case ``pair-far-pole``.
+   * - 22
+     - A model without its R_Q pole, or with the pole six times too low,
+       passed both rows, because rq_ratio is computed from the fit and the
+       bandwidth barely moves.
+     - major
+     - The bench compares the model's simulated response at every swept
+       frequency with its own fitted transfer function, and fails beyond
+       5 %. The R_Q pole removed gives 12 %.
+     - ``model`` prints ``shape_err_pct``; ``fit.test`` case
+       ``shape-rq-missing``.
+   * - 23
+     - A model with Zt 9 % high passed the 10 % midband comparison.
+     - minor
+     - The midband gain must agree within 2 %; the fit agrees within
+       0.1 %.
+     - ``model`` prints ``gain_ratio``.
+   * - 24
+     - The logic testbench never toggled pd during the rdy delay, so a
+       model that let an old expiry raise rdy passed.
+     - minor
+     - The testbench releases pd, raises it again before T_RDY and
+       releases it once more, and checks the hold at each step. The stale
+       expiry gives 4 failures in each view.
+     - ``logic`` bench, ``failures``.
+   * - 25
+     - The netlist writer passed an undriven net, an empty pin connection
+       and a net with two drivers.
+     - minor
+     - Pin directions come from the kit's cell Verilog, and each net that
+       is read or brought out must have exactly one driver.
+     - ``cells.test``.
+   * - 26
+     - The flow bench would not see an input left out of the SDC, because
+       every output stays timed from the other inputs.
+     - minor
+     - At each corner, every connected input and output pair must have a
+       timed setup and hold path.
+     - ``flow`` bench.
+   * - 27
+     - The flow bench counted only the router's violations. The kit's
+       KLayout DRC of the routed block reports 15 density rules over the
+       140 um die, and the stock fill clears only the top-metal ones.
+     - minor
+     - The bench runs the kit's DRC and counts every marker. Only the
+       density rules named in ``flow/density_rules.txt`` are left out,
+       because density is judged on the chip after its fill.
+     - ``flow`` bench, ``violations``; ``flow.test``.
+   * - 28
+     - The transistor benches simulate the synthesized netlist (hold from
+       an inv_1), while the routed block buffers hold with a buf_8.
+     - minor
+     - None. The synthesized netlist is the slower one, so the wake-up
+       figures err on the safe side. The datasheet states the difference.
+     - ``flow`` bench checks that its synthesis gives the cells of the
+       simulated netlist.

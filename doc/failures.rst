@@ -1,6 +1,6 @@
-.. ----------------------------------------------------------------------------
+.. ---------------------------------------------------------------------------
 .. failures.rst   design failures met, with cause and fix
-.. ----------------------------------------------------------------------------
+.. ---------------------------------------------------------------------------
 
 ==============================
 rumapdfront design failures
@@ -219,3 +219,27 @@ the peak went from 27 mV above vdd to 32 mV below it, and with the
 extracted pair it lies 36 mV below vdd (``make crossings``). The case is
 kept as a row of its own configuration, ``signoff/crossing.toml``, which CI
 runs whole.
+
+1.16 Model decode saw a source and a sink at once
+-------------------------------------------------
+
+The first run of the ``logic`` bench counted 17 failures on correct logic.
+When a code changed sign while the channel ran, the model's decode process
+woke on the first enable that changed and read the others before they had
+followed, so it raised its error for a bit that sourced and sank at once.
+The enables of the RTL settle within the same time step. The decode now
+waits for the end of the time step before it reads them, and the bench
+counts no failure.
+
+1.17 Model overshoot twice the transistors'
+-------------------------------------------
+
+The first fit took the closed-loop pair alone, from 1 MHz to twice the
+-3 dB frequency. It matched the bandwidth within 1.2 %, but gave Q of 0.71
+to 0.74, and the model's 10 uA step overshot by 4.8 % at tt and 5.4 % at
+ff_hot, against 2.1 % and 2.6 % on the transistors. Their phase at 1 GHz
+lags such a pair by about 43 degrees, which a real pole of the loop near
+800 MHz explains. The fit now takes that pole with the pair, up to the
+-3 dB frequency, and the model carries it as OMEGA_P. Q is 0.64 to 0.67,
+the bandwidth error at most 0.18 % and the model's overshoot 2.14 % at tt
+(``model`` at five corners).

@@ -11,7 +11,7 @@ view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.max_hier()
 
-# ---- layers shown ------------------------------------------------------------
+# ---- layers shown ----------------------------------------------------------
 # name        layer  colour
 shown = [
     ("activ",     1,  0x30c030),

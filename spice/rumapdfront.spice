@@ -2,7 +2,7 @@
 * rumapdfront.spice   top level of the APD front end
 * ----------------------------------------------------------------------------
 
-* ---- core: the macro with both feedback ends brought out ----------------------
+* ---- core: the macro with both feedback ends brought out -------------------
 * The stability bench breaks the loops at fbp and fbn; the macro ties them below.
 .subckt rumapdfront_core apd summ outp outn fbp fbn pd trim0 trim1 trim2 trim3 trim4
 + vcm vdd vss
@@ -23,7 +23,7 @@ xwholdb  hold_b vss cap_cmim w=3.6u l=3.6u
 xwsumr   sumr   vss cap_cmim w=2.6u l=2.6u
 .ends rumapdfront_core
 
-* ---- macro ----------------------------------------------------------------------
+* ---- macro -----------------------------------------------------------------
 .subckt rumapdfront apd outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd vss
 xcore apd summ outp outn outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd vss
 +     rumapdfront_core

@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * tia_pair.spice        main and replica transimpedance amplifiers
-* ----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 
 .subckt tia_pair apd summ sumr outp outn fbp fbn vbp vbc hold hold_b vcm vdd vss
 

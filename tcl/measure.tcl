@@ -8,7 +8,7 @@ namespace eval ::measure {
     namespace export results best_code tt_header check_alive
 }
 
-# ---- results ------------------------------------------------------------------
+# ---- results ---------------------------------------------------------------
 # Decks echo "result NAME VALUE..." lines. Every such line must parse, and
 # every name in required must appear, or the run is void.
 proc ::measure::results {text required} {
@@ -40,7 +40,7 @@ proc ::measure::results {text required} {
     return $found
 }
 
-# ---- code choice -------------------------------------------------------------------
+# ---- code choice -----------------------------------------------------------
 # offsets is a dict of code -> vdiff (V). The code with the smallest
 # magnitude wins; a tie goes to the smaller code magnitude, then to the lower
 # code, so the choice never depends on the order of the dict.
@@ -61,7 +61,7 @@ proc ::measure::best_code {offsets} {
     return [lindex $keys 0 2]
 }
 
-# ---- typical header ------------------------------------------------------------------
+# ---- typical header --------------------------------------------------------
 # The code is chosen at tt for this mismatch sample. The tt header is this
 # corner's header with the model sections, temperature and supply of tt; the
 # seed line is kept, so the sample draws the same mismatch.
@@ -97,7 +97,7 @@ proc ::measure::tt_header {header tt} {
     return [join $out \n]
 }
 
-# ---- live channel ------------------------------------------------------------------------
+# ---- live channel ----------------------------------------------------------
 # A held or dead channel reads zero offset at every code, so the trim figures
 # stand only if rdy is high and each amplifier sits at its nominal level.
 proc ::measure::check_alive {rdy vdd levels nominal tolerance} {
@@ -114,7 +114,7 @@ proc ::measure::check_alive {rdy vdd levels nominal tolerance} {
     return 1
 }
 
-# ---- corner from the limits file ----------------------------------------------------
+# ---- corner from the limits file -------------------------------------------
 # Reads one [[corner]] table of the specification's limits and returns the
 # model sections, temperature and parameters that tt_header needs.
 proc ::measure::corner {text name} {

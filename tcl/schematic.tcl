@@ -15,7 +15,7 @@ namespace eval ::schematic {
     variable supply_side {vdd top vss bottom}
 }
 
-# ---- drawing -------------------------------------------------------------------
+# ---- drawing ---------------------------------------------------------------
 proc ::schematic::begin {} {
     variable lines {}
     variable count 0
@@ -57,7 +57,7 @@ proc ::schematic::note {x y text {size {}}} {
     put "T {$text} $x $y 0 0 $size $size {}"
 }
 
-# ---- kit devices -------------------------------------------------------------------
+# ---- kit devices -----------------------------------------------------------
 # nmos: D (20,-30) G (-20,0) S (20,30) B (20,0); pmos: S (20,-30) D (20,30)
 proc ::schematic::nmos {name x y d g s b w l {ng 1}} {
     put "C {sg13g2_pr/sg13_lv_nmos.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=1 model=sg13_lv_nmos spiceprefix=X}"
@@ -96,7 +96,7 @@ proc ::schematic::pnp {name x y c b e w l} {
     lab [expr {$x+20}] [expr {$y-30}] $e 1
 }
 
-# ---- standard cells ----------------------------------------------------------------
+# ---- standard cells --------------------------------------------------------
 # Pin offsets come from the kit's own symbol, so any cell can be placed.
 proc ::schematic::cell_pins {kind} {
     variable cell_pins
@@ -133,7 +133,7 @@ proc ::schematic::cell {name kind x y nets {vdd vdd} {vss vss}} {
     }
 }
 
-# ---- output --------------------------------------------------------------------
+# ---- output ----------------------------------------------------------------
 proc ::schematic::write_sch {path} {
     variable lines
     variable version

@@ -14,7 +14,7 @@ proc case {name} {
     return $text
 }
 
-# ---- results ------------------------------------------------------------------------
+# ---- results ---------------------------------------------------------------
 test results-known {every result line is read, in order} -body {
     set log "Circuit: trim\nresult offset -1 -2.5e-03\nv(outp) = 0.5\nresult offset 1 1.5e-03\nresult rdy 1.2"
     set found [measure::results $log {offset rdy}]
@@ -41,7 +41,7 @@ test results-empty {an empty log voids the run} -body {
     measure::results "" {rdy}
 } -returnCodes error -result {result rdy missing}
 
-# ---- best_code ----------------------------------------------------------------------------
+# ---- best_code -------------------------------------------------------------
 test best-known {the smallest magnitude wins, whatever its sign} -body {
     measure::best_code {-2 0.0021 -1 0.0011 0 0.0002 1 -0.0004 2 -0.0013}
 } -result 0
@@ -70,7 +70,7 @@ test best-garbled {a code that is not an integer is an error} -body {
     measure::best_code {x 0.1}
 } -returnCodes error -match glob -result {bad offset entry*}
 
-# ---- corner ------------------------------------------------------------------------------------
+# ---- corner ----------------------------------------------------------------
 test corner-tt {the tt corner of a limits file} -body {
     measure::corner [case limits_corners.toml] tt
 } -result {mos tt dio tt temp 27 param {vdd 1.2 vcm 0.6} res typ cap typ hbt typ}
@@ -92,7 +92,7 @@ test corner-incomplete {a corner without a temperature is an error} -body {
     measure::corner "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\n" tt
 } -returnCodes error -result {corner tt has no temp}
 
-# ---- tt_header -------------------------------------------------------------------------------------
+# ---- tt_header -------------------------------------------------------------
 test header-tt {a slow mismatch header becomes tt with the same seed} -body {
     set tt [measure::corner [case limits_corners.toml] tt]
     set lines [split [measure::tt_header [case header_ss_hot.spice] $tt] \n]
@@ -110,7 +110,7 @@ test header-unknown {an unknown model section is an error} -body {
     measure::tt_header ".lib x.lib nokit\n.temp 1\n.param vdd=1" $tt
 } -returnCodes error -result {unknown model section: nokit}
 
-# ---- check_alive -----------------------------------------------------------------------------
+# ---- check_alive -----------------------------------------------------------
 test alive-ok {rdy high and summing nodes within 10 % of the diode} -body {
     measure::check_alive 1.19 1.2 {main 0.392 replica 0.371} 0.380 0.1
 } -result 1

@@ -19,7 +19,7 @@ c1 c 0 1p
 r2 v 0 2k
 .ends}
 
-# ---- drop_subckt --------------------------------------------------------------------
+# ---- drop_subckt -----------------------------------------------------------
 test drop-one {one definition goes, the others stay whole} -body {
     ngspice::drop_subckt $netlist {tia_pair}
 } -result {* cells

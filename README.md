@@ -33,51 +33,55 @@ sg13_lv devices only.
 
 The table below is the row table (`spec/table.md`) of the whole
 `signoff run signoff/rumapdfront.toml` of 2026-12-25 on the committed
-design, copied unchanged. Its verdict was SIGNOFF OPEN. The main and
-replica pair is drawn and extracted (capacitance only) in every bench that
-holds it; the generator, the trim DAC and the logic are schematics with
-junction areas and estimated wire loads. The sign-off table labels such
-rows "met on the schematic". The exceptions are the start-up row, whose
-bench holds the generator alone, the cascode margin, which reads the tia
-schematic for its operating point, and the rule rows, which read the drawn
-GDS. The rows marked "not measured" have no bench yet, and they stand on
-the pending list with the unmet power-down clamp at 5 mA. CI prints that
-list with the reason for each. `signoff run signoff/tia_pair.toml`, the
-drawn pair alone, ended in SIGNOFF PASS (DRC, LVS, extraction, an area of
-21,850 um2 and a hold resistance of 0.60 kohm at ss_hot).
+design, copied unchanged. Its verdict was SIGNOFF OPEN, with one row of the
+project's own unmet, the power-down clamp at 5 mA, which stands on the
+pending list that CI prints. The main and replica pair is drawn and
+extracted (capacitance only) in every bench that holds it. The generator
+and the trim DAC are schematics with junction areas and estimated wire
+loads, and the control logic is the kit-cell netlist that synthesis of its
+RTL gives. The sign-off table labels such rows "met on the schematic". The
+exceptions are the start-up row, whose bench holds the generator alone,
+the cascode margin, which reads the tia schematic for its operating point,
+the rule rows, which read the drawn GDS, and the logic rows, which come
+from Icarus and the OpenROAD flow. The model rows compare the real-number
+model, simulated in Icarus, with the transistors at each corner. All five
+planted faults were caught. `signoff run signoff/tia_pair.toml`, the drawn
+pair alone, ended in SIGNOFF PASS (DRC, LVS, extraction, an area of
+21,850 um2 and a hold resistance of 0.60 kohm at ss_hot), and
+`signoff run signoff/crossing.toml` in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | midband transimpedance, outp minus outn per APD current, with the on-chip R_Q | at least 66.5, at most 69.5 | 67.218 | dBohm | ff_cold | 67.218 | 68.769 | met on the schematic |
 | -3 dB bandwidth of the transimpedance, with the on-chip R_Q | at least 100 | 113.22 | MHz | ss_cold | 113.22 | 175.15 | met on the schematic |
-| overshoot of the differential output for a 10 uA input step | at most 5 | 2.6073 | % | ff_hot | 1.9852 | 2.6073 | met on the schematic |
-| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.7786 | mV | ff_hot sample 1 | 0.0264 | 0.7786 | met on the schematic |
-| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.2885 | us | ss_hot | 0.11504 | 0.2885 | met on the schematic |
+| overshoot of the differential output for a 10 uA input step | at most 5 | 2.6075 | % | ff_hot | 1.9861 | 2.6075 | met on the schematic |
+| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.7002 | mV | ff_hot sample 3 | 0.0025 | 0.7002 | met on the schematic |
+| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.29759 | us | ss_hot | 0.14023 | 0.29759 | met on the schematic |
 | supply power, active, no light, trim code 0 | at most 7.2 | 1.1754 | mW | tt | 1.1754 | 1.1754 | met on the schematic |
-| vdd current with PD high | at most 2 | 0.21978 | uA | ff_hot | 0.21978 | 0.21978 | met on the schematic |
+| vdd current with PD high | at most 2 | 0.19628 | uA | ff_hot | 0.19628 | 0.19628 | met on the schematic |
 | input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 57.907 | nA | tt | 57.907 | 57.907 | met on the schematic (stretch) |
-| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 1.6917 | mV | tt, sigma of 12 samples | 1.6917 | 1.6917 | met on the schematic (stretch) |
+| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 1.6032 | mV | tt, sigma of 12 samples | 1.6032 | 1.6032 | met on the schematic (stretch) |
 | whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.053 | dBohm | tt | 68.053 | 68.053 | met on the schematic |
 | whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.781 | dBohm | ss_hot | 67.227 | 68.781 | met on the schematic |
-| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.487 | deg | ff_cold | 74.487 | 77.232 | met on the schematic |
-| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.837 | deg | ff_cold | 74.837 | 76.949 | met on the schematic |
-| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 0.6603 | deg | ff_cold | 0.4894 | 0.6603 | met on the schematic |
+| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.502 | deg | ff_cold | 74.502 | 77.233 | met on the schematic |
+| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.853 | deg | ff_cold | 74.853 | 76.96 | met on the schematic |
+| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 0.6587 | deg | ff_cold | 0.4884 | 0.6587 | met on the schematic |
 | constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20906 | us | ss_hot | 0.10059 | 0.20906 | met on the schematic |
-| magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 |  | % |  |  |  | not measured |
-| R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 |  |  |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after power-down acts, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 | 0.1793 | % | ss_cold | 0.0032 | 0.1793 | met on the schematic |
+| R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 | 58.802 |  | ff_cold | 58.802 | 80.223 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after power-down acts, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and design-rule violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.5562 | ns | tt | 0.5562 | 0.5562 | met |
+| worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.3491 | ns | tt | 0.3491 | 0.3491 | met |
 | least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 40.15 | mV | ss_hot | 40.15 | 70.95 | met on the schematic |
 | power-down, 10 uA DC into apd: largest distance of outp or outn from the vcm source behind 1 kohm | at most 20 | 15.868 | mV | ss_cold | 0.042327 | 15.868 | met on the schematic |
-| power-down, 1 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 74.653 | mV | ss_cold | 74.653 | 396.37 | met on the schematic |
-| power-down, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | -96.812 | mV | ss_cold | -96.812 | 190.42 | missed on the schematic |
-| awake, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 0.039927 | V | ss_cold | 0.039927 | 0.51833 | met on the schematic |
-| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 66.231 | nA | ss_hot | 51.858 | 66.231 | met on the schematic (stretch) |
+| power-down, 1 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 74.67 | mV | ss_cold | 74.67 | 396.35 | met on the schematic |
+| power-down, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | -96.791 | mV | ss_cold | -96.791 | 190.41 | missed on the schematic |
+| awake, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 0.04091 | V | ss_cold | 0.04091 | 0.51826 | met on the schematic |
+| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 66.23 | nA | ss_hot | 51.858 | 66.23 | met on the schematic (stretch) |
 | supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.936 | mW | ff_hot | 0.68922 | 1.936 | met on the schematic (stretch) |
-| vdd current with PD high, at every corner | at most 2 | 0.21978 | uA | ff_hot | 0.00053542 | 0.21978 | met on the schematic (stretch) |
+| vdd current with PD high, at every corner | at most 2 | 0.19628 | uA | ff_hot | 0.00053836 | 0.19628 | met on the schematic (stretch) |
 | tie_distance | at most 20 | 14.64 | um | tt | 14.64 | 14.64 | met |
 | tie_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | metal1_wide_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -98,7 +102,9 @@ rather than from a package registry:
 | Magic 8.3 with the kit's device generators | draws the main and replica pair (`layout/tia_pair.tcl`) |
 | KLayout 0.30 and its Python module | adds the resistor marker layers to the pair's GDS, and draws its plot |
 | tclsh 8.6 with tcltest | generators, the trim command and its tests |
-| gnuplot (`gnuplot-nox`) | `make plots` only, outside CI |
+| Icarus Verilog 13 | the real-number model, the only simulator it has been run in, and the logic bench, on the RTL and on the gate netlist of the control logic |
+| Yosys with read_slang, OpenROAD 26Q2 and OpenROAD-flow-scripts in `$FLOW_HOME` | synthesis of the control logic into kit cells, and its place and route |
+| gnuplot (`gnuplot-nox`) | `make plots`, `make corner_plots`, `make pulse_train` and `make dynamic_range` only, outside CI |
 | IHP SG13G2 kit in `$PDK_ROOT` | devices, models, standard cells |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
@@ -107,8 +113,10 @@ off. SIGNOFF OPEN means that every failing item is listed in
 
 ## Use
 
-`make` builds the netlists from the schematics and runs the whole channel
-at tt. `make check` runs the tcltest suite and `signoff run` on each
+`make` builds the netlists from the schematics and from the control
+logic's RTL, which the flow's own synthesis maps onto the kit's cells, and
+runs the whole channel at tt. `make model` fits the real-number model at tt
+and compares it with the transistors. `make check` runs the tcltest suite and `signoff run` on each
 configuration in `signoff/`, then prints the pending list; `.ci/run` calls
 it after installing what it needs. On a clean clone with an empty HOME,
 `.ci/run` took 739 s (12 minutes) on the 8 cores of this machine on
@@ -120,8 +128,20 @@ ss_hot, `linear` at the five corners) with the extracted pair and records
 their output in `doc/runs/`. `make crossings` runs each block's shortest
 bench at the six crossings of the supply, temperature and process ranges
 (`benches/crossings.toml`) and records them there too. `make plots` draws
-the ac and step curves at the five corners and the drawn pair into
-`doc/plots/`.
+the ac, step and wake-up curves at the five corners, the input noise density
+at tt and ss_hot, and the drawn pair into `doc/plots/`. `make corner_plots`
+runs the key figures at the five corners once with the extracted pair and
+once with the schematic pair (`benches/schematic.toml`), records them in
+`doc/runs/corners_*.txt` and plots them against corner. Both take
+`PLOT_RUNS=folder` for their simulation folders (default `build/plots`).
+
+`make pulse_train` and `make dynamic_range` run the model's long records at
+tt and ss_cold, the corner of least bandwidth. Each fits the model at its
+corner, runs 10,000 seeded APD pulses of 1 to 100 uA at 1 MHz, or pulses of
+0.1 uA to 5 mA, and simulates a few of the same pulses on the transistors
+for comparison. The records go to `doc/runs/` and the plots to `doc/plots/`,
+and the simulation folders to `PLOT_RUNS/records`. `make -j2` runs the two
+corners side by side, in about 4 minutes.
 
 ## Contents
 
@@ -130,8 +150,17 @@ the ac and step curves at the five corners and the drawn pair into
 | `cells/` | one folder a leaf block: xschem schematic and symbol, typed out by the Tcl generator beside them |
 | `spice/` | the levels above the leaves: `tia_pair` and the macro `rumapdfront` |
 | `layout/` | the Magic script that draws `tia_pair`, and the KLayout plot script |
-| `benches/` | ngspice decks, the trim command and the sweep configuration |
+| `rtl/` | SystemVerilog of the control logic `ctrl`, which `make netlists` synthesizes into `build/cells/ctrl.spice` |
+| `model/` | the real-number SystemVerilog model of the macro and its own testbenches (bandwidth and step, pulse train, dynamic range) |
+| `tb/` | Icarus testbenches of the control logic and the model |
+| `flow/` | OpenROAD-flow-scripts configuration, constraints and run script of the control logic |
+| `benches/` | ngspice decks, the trim command and the configurations of the sweeps, the crossings and the schematic pair |
 | `tcl/` | measurement, ngspice and schematic packages |
 | `tests/` | tcltest suite, its own cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the macro, of the drawn pair and of a crossing case, the locked limits and the pending list |
-| `doc/` | datasheet, design review and failure notes; `doc/runs/` and `doc/plots/` are generated by `make sweeps` and `make plots` |
+| `doc/` | datasheet, design review and failure notes; `doc/runs/` and `doc/plots/` are generated by `make sweeps`, `make crossings`, `make plots`, `make corner_plots`, `make pulse_train` and `make dynamic_range` |
+
+## License
+
+rumapdfront is licensed under the Apache License, Version 2.0, the license
+of the IHP SG13G2 kit that it is built on. The full text is in `LICENSE`.
