@@ -677,11 +677,12 @@ a tanh.
 
 The ``model`` bench fits the parameters at each corner from the
 transistors: omega0, Q, the far pole and Zt from the complex ac response
-from 1 MHz to the -3 dB frequency with the R_Q pole divided out, R_Q from two DC
-solves across it, VSWING from a DC sweep of the APD current to 3 mA, the
-trim step from codes +8 and -8, and VOUT from the operating point. The
-pair is the extracted layout, and the generator, the trim DAC and the logic
-are schematics. The bench then runs the model with these parameters, reads
+from 1 MHz to the -3 dB frequency with the R_Q pole divided out, R_Q from
+two DC solves across it, VSWING from a DC sweep of the APD current to
+3 mA, the trim step from codes +8 and -8, and VOUT from the operating
+point. The
+pair is the extracted layout, the generator and the trim DAC are
+schematics, and the logic is its synthesized netlist. The bench then runs the model with these parameters, reads
 its -3 dB bandwidth from the model's own simulated sine response, and
 compares it with the transistors'. T_RDY is not fitted. It stays at 0.2 us,
 inside the transistors' wake-up range of section 4.5. C_PD is the 1 pF of
@@ -695,11 +696,85 @@ model simulated in Icarus).
    :header-rows: 1
    :widths: 11 8 7 8 8 8 8 8 8 9 9 8
 
+   * - Corner
+     - f0 (MHz)
+     - Q
+     - Far pole (MHz)
+     - Zt (dBohm)
+     - R_Q (ohm)
+     - VSWING (V)
+     - Trim step (mV)
+     - VOUT (V)
+     - BW transistors / model (MHz)
+     - BW error (%)
+     - R_Q pole ratio
+   * - tt
+     - 158.6
+     - 0.650
+     - 798
+     - 68.05
+     - 19.98
+     - 0.467
+     - 0.973
+     - 0.503
+     - 142.1 / 142.0
+     - 0.04
+     - 65.3
+   * - ss_hot
+     - 129.6
+     - 0.645
+     - 634
+     - 68.77
+     - 21.06
+     - 0.479
+     - 0.957
+     - 0.525
+     - 114.9 / 114.9
+     - 0.00
+     - 75.2
+   * - ss_cold
+     - 122.3
+     - 0.662
+     - 899
+     - 68.66
+     - 21.49
+     - 0.530
+     - 0.924
+     - 0.556
+     - 113.2 / 113.0
+     - 0.18
+     - 80.2
+   * - ff_cold
+     - 190.2
+     - 0.665
+     - 1019
+     - 67.22
+     - 18.92
+     - 0.445
+     - 0.983
+     - 0.476
+     - 175.1 / 175.1
+     - 0.04
+     - 58.8
+   * - ff_hot
+     - 182.0
+     - 0.667
+     - 974
+     - 67.28
+     - 18.43
+     - 0.399
+     - 1.017
+     - 0.457
+     - 168.1 / 167.9
+     - 0.11
+     - 63.3
+
 Every corner meets the specification's limits of at most 10 % bandwidth
 error and an R_Q pole at least ten times the real part of the pair. The
 planted fault of R_Q drawn 1 um wide instead of 10 um (about 200 ohm) drops
-the pole ratio to 6.5 to 8.8 and is caught at every corner, while the
-transistors' bandwidth still meets its own row.
+the pole ratio to 6.9 at tt (``model`` on a patched copy) and fails the
+row in the fault run, while the transistors' bandwidth still meets its own
+row.
 
 The bench also checks the model against itself and the transistors. Its
 simulated response stays within 3.3 % (complex) of its own fitted transfer

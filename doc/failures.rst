@@ -145,7 +145,7 @@ schematic). The divider draws about 4 uA from vcm for each amplifier.
 
 The overload sweep had run at tt and ss_hot only. At ss_cold 5 mA lifted
 ``sum`` to 1.128 V, above the 1.08 V supply, because the out-gated clamp
-needs |Vtp| plus its overdrive above ``out``, which is largest there. The
+needs \|Vtp\| plus its overdrive above ``out``, which is largest there. The
 input clamp of 1.10 also limits ``sum`` while awake. ``overload`` now runs
 in CI at all five corners, and at ss_cold 5 mA gives a peak of 1.050 V
 (schematic).
@@ -184,9 +184,9 @@ recorded (``pd_hold`` at ss_cold, schematic):
   pair. At tt and at the fast corners ``sum`` stays below vdd.
 
 The cause is the window at 1.08 V. The clamp must stay off with ``sum`` at
-vcm (0.54 V), which sets a gate near 2/3 vcm at ff_hot, where |Vtp| is
+vcm (0.54 V), which sets a gate near 2/3 vcm at ff_hot, where \|Vtp\| is
 lowest, and at ss_cold it then needs about 0.7 V of source-gate voltage to
-sink 5 mA. A gate reference that tracks |Vtp| would widen the window. The
+sink 5 mA. A gate reference that tracks \|Vtp\| would widen the window. The
 design keeps the last state, which meets every row of 1 mA, and the 5 mA
 case stays on the pending list with its figure.
 

@@ -119,7 +119,7 @@ runs the whole channel at tt. `make model` fits the real-number model at tt
 and compares it with the transistors. `make check` runs the tcltest suite and `signoff run` on each
 configuration in `signoff/`, then prints the pending list; `.ci/run` calls
 it after installing what it needs. On a clean clone with an empty HOME,
-`.ci/run` took 739 s (12 minutes) on the 8 cores of this machine on
+`.ci/run` took 935 s (16 minutes) on the 8 cores of this machine on
 2026-12-25.
 
 `make layout` draws the pair into `build/gds/tia_pair.gds`. `make sweeps`
