@@ -90,16 +90,7 @@ proc list_script {codes} {
 
 proc deck {title header script} {
     global root netlist
-    return "$title
-$header
-.include $netlist
-[ngspice::dark_channel $root]
-.nodeset v(xtb.xdut.xcore.vbp)=\{vdd/2\} v(xtb.xdut.xcore.rdy)=\{vdd\}
-
-.control
-$script
-.endc
-.end"
+    return [ngspice::dark_deck $title $root $header $netlist $script]
 }
 
 proc simulate {folder deckText} {

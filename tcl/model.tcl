@@ -60,14 +60,7 @@ proc ::model::fit_deck {root corner header netlist} {
     variable rq_sweep
     variable swing_end
     variable swing_step
-    return "model fit at $corner
-$header
-.include $netlist
-[ngspice::dark_channel $root]
-.nodeset v(xtb.xdut.xcore.vbp)=\{vdd/2\} v(xtb.xdut.xcore.rdy)=\{vdd\}
-
-.control
-save outp outn apd xtb.xdut.summ xtb.xdut.xcore.rdy vdd
+    set script "save outp outn apd xtb.xdut.summ xtb.xdut.xcore.rdy vdd
 op
 [awake {at code 0}]let vout = v(outp)
 let vdiff = v(outp) - v(outn)
@@ -86,9 +79,8 @@ dc iapd 0 $swing_end $swing_step
 let vdiff = v(outp) - v(outn)
 wrdata swing.dat vdiff
 
-[trim_solve 8][trim_solve -8]
-.endc
-.end"
+[trim_solve 8][trim_solve -8]"
+    return [ngspice::dark_deck "model fit at $corner" $root $header $netlist $script]
 }
 
 # Runs the fit deck in $SIGNOFF_DIR/spice at this corner and returns a dict:

@@ -25,6 +25,21 @@ xapd apd 0 apd_model
 xtb  apd outp outn pds vdd vcm 0 testbed"
 }
 
+# A deck of the dark channel at this corner's header and netlist, starting
+# from a .nodeset on the bias, with script as its control block
+proc ::ngspice::dark_deck {title root header netlist script} {
+    return "$title
+$header
+.include $netlist
+[dark_channel $root]
+.nodeset v(xtb.xdut.xcore.vbp)=\{vdd/2\} v(xtb.xdut.xcore.rdy)=\{vdd\}
+
+.control
+$script
+.endc
+.end"
+}
+
 proc ::ngspice::read_text {path} {
     set f [open $path]
     set text [read $f]

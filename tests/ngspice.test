@@ -54,4 +54,11 @@ test drop-empty {an empty netlist defines nothing} -body {
     ngspice::drop_subckt "" {tia}
 } -returnCodes error -result {subcircuit tia is not in the netlist}
 
+test dark-deck {the deck holds the header, the netlist, the nodeset and the script in order} -body {
+    set lines [split [ngspice::dark_deck title /root HEADER NETLIST "op"] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
+        [expr {[lsearch -glob $lines .nodeset*] < [lsearch $lines .control]}] \
+        [lrange $lines end-2 end]
+} -result {title HEADER {.include NETLIST} 1 {op .endc .end}}
+
 cleanupTests
