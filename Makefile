@@ -1,29 +1,92 @@
 # ----------------------------------------------------------------------------
 # Makefile   netlists, tests, sign-off and sweeps
 # ----------------------------------------------------------------------------
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 export PDK = ihp-sg13g2
 
-CELLS         = cgm_bias tia trim_dac
-BLOCKS        = tia_pair
-XSCHEMRC      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CONFIG        = signoff/rumapdfront.toml
-SWEEPS        = benches/sweeps.toml
-CONFIGS       = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-NETLISTS      = $(CELLS:%=build/cells/%.spice) $(BLOCKS:%=build/cells/%.spice) build/cells/ctrl.spice
-CROSSINGS     = benches/crossings.toml
-SWEEP_CORNERS = tt ss_hot
-PLOT_CORNERS  = tt ss_hot ss_cold ff_cold ff_hot
-CROSS_CORNERS = ss_cold_low ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-CROSS_BENCHES = startup headroom ac step loop wake supply pd_hold overload trim
+CELLS          = cgm_bias tia trim_dac
+BLOCKS         = tia_pair
+XSCHEMRC       = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG         = signoff/rumapdfront.toml
+SWEEPS         = benches/sweeps.toml
+CONFIGS        = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NETLISTS       = $(CELLS:%=build/cells/%.spice) $(BLOCKS:%=build/cells/%.spice) build/cells/ctrl.spice
+CROSSINGS      = benches/crossings.toml
+SWEEP_CORNERS  = tt ss_hot ss_cold
+PLOT_CORNERS   = tt ss_hot ss_cold ff_cold ff_hot
+CROSS_CORNERS  = ss_cold_low ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSS_BENCHES  = startup headroom ac step loop wake supply pd_hold overload trim \
+                 ac_low step_low range_change
+CORNER_RECORDS = corners_extracted corners_schematic
+RECORDS        = pulse_train dynamic_range
+RECORD_CORNERS = tt ss_cold
+LOGS           = build/logs
 
-MAGICRC       = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC        = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# PLOT_RUNS holds the signoff sim folders of every target outside CI.
+PLOT_RUNS     ?= build/plots
 
 .PHONY: all netlists layout channel test signoff check sweeps rq_sweep cf_sweep linear \
-        crossings plots corner_plots clean
+        crossings plots corner_plots wake_slow_vbtn clean
 
 all: netlists channel
+
+# A failed step removes what it has half written.
+.DELETE_ON_ERROR:
+
+# ---- tools of each goal ----------------------------------------------------
+# The tools are looked up when make reads this file, so a missing one stops
+# make before anything is built or simulated, also under -j.
+need_netlists       = xschem tclsh yosys openroad
+need_layout         = magic
+need_channel        = $(need_netlists) $(need_layout) signoff ngspice
+need_all            = $(need_channel)
+need_model          = $(need_channel) iverilog
+need_test           = $(need_netlists) ngspice iverilog
+need_signoff        = $(need_model) klayout patch rsync
+need_check          = $(need_signoff)
+need_sweeps         = $(need_channel)
+need_crossings      = $(need_channel)
+need_plots          = $(need_channel) gnuplot klayout
+need_corner_plots   = $(need_channel) gnuplot
+need_pulse_train    = $(need_model) gnuplot
+need_dynamic_range  = $(need_model) gnuplot
+need_wake_slow_vbtn = $(need_netlists) signoff ngspice patch rsync
+
+# Every record has the needs of the target that collects it.
+$(foreach corner,$(SWEEP_CORNERS),$(eval need_rq_sweep_$(corner) = $$(need_sweeps)))
+$(foreach corner,$(SWEEP_CORNERS),$(eval need_cf_sweep_$(corner) = $$(need_sweeps)))
+$(foreach corner,$(PLOT_CORNERS),$(eval need_linear_$(corner) = $$(need_sweeps)))
+$(foreach corner,$(CROSS_CORNERS),$(eval need_crossings_$(corner) = $$(need_crossings)))
+$(foreach record,$(CORNER_RECORDS),$(eval need_$(record) = $$(need_channel)))
+$(foreach record,$(RECORDS),$(foreach corner,$(RECORD_CORNERS),$(eval need_$(record)_$(corner) = $$(need_model))))
+
+source_gnuplot = the Debian package gnuplot-nox (apt-get install -y gnuplot-nox)
+source_patch   = the Debian package patch (apt-get install -y patch)
+source_rsync   = the Debian package rsync (apt-get install -y rsync)
+source_tclsh   = the Debian package tcl (apt-get install -y tcl tcllib)
+
+GOALS   := $(or $(MAKECMDGOALS),all)
+NEEDED  := $(sort $(foreach goal,$(GOALS),$(need_$(goal))))
+MISSING := $(strip $(foreach tool,$(NEEDED),$(if $(shell command -v $(tool)),,$(tool))))
+
+$(foreach tool,$(MISSING),$(info missing tool: $(tool), from $(or $(source_$(tool)),the machine's image)))
+$(if $(MISSING),$(error make $(GOALS) needs $(MISSING)))
+$(if $(NEEDED),$(if $(wildcard $(PDK_ROOT)/ihp-sg13g2),,$(error missing kit: $(PDK_ROOT)/ihp-sg13g2)))
+$(if $(filter yosys,$(NEEDED)),$(if $(wildcard $(FLOW_HOME)/Makefile),,$(error missing flow: $(FLOW_HOME)/Makefile)))
+
+# ---- logged steps ----------------------------------------------------------
+# logged(step, what it writes, log, command)
+# A tool's output goes to its log alone. The step prints one line, and on a
+# failure the tail of the log.
+define logged
+	@mkdir -p $(dir $(3))
+	@( $(4) ) < /dev/null > $(3) 2>&1 || { tail -n 25 $(3); echo "$(1) failed, log $(3)"; exit 1; }
+	@printf '%-8s %s (log %s)\n' '$(1)' '$(2)' '$(3)'
+endef
 
 # ---- netlists from the schematics ------------------------------------------
 netlists: $(NETLISTS)
@@ -31,17 +94,15 @@ netlists: $(NETLISTS)
 define netlist_rule
 build/cells/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym
 	@mkdir -p build/cells $$(HOME)/.xschem
-	cd cells/$(1) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	$$(call logged,netlist,$$@,$$(LOGS)/xschem_$(1).log,cd cells/$(1) && xschem -n -s -q -x --rcfile $$(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o $(CURDIR)/build/cells -N $(1).spice $(1).sch
+	    -o $$(CURDIR)/build/cells -N $(1).spice $(1).sch)
 	@grep -q '^\.subckt $(1) ' $$@ || { echo "no subcircuit in $$@"; rm -f $$@; exit 1; }
 endef
 $(foreach cell,$(CELLS),$(eval $(call netlist_rule,$(cell))))
 
 # ---- the control logic, synthesized from its RTL ---------------------------
 # The flow's own synthesis, then its netlist as kit cells
-FLOW_HOME    ?= /opt/orfs/flow
-export FLOW_HOME
 STDCELL_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 SYNTH_DIR       = build/synth
@@ -49,20 +110,30 @@ SYNTH_NETLIST   = $(SYNTH_DIR)/results/ihp-sg13g2/ctrl/base/1_2_yosys.v
 
 build/cells/ctrl.spice: rtl/ctrl.sv flow/config.mk flow/constraint.sdc flow/run.tcl tcl/cells.tcl
 	@mkdir -p build/cells
-	rm -rf $(SYNTH_DIR)
-	tclsh flow/run.tcl $(SYNTH_DIR) synth
-	tclsh tcl/cells.tcl $(SYNTH_NETLIST) ctrl $(STDCELL_SPICE) $(STDCELL_VERILOG) $@
+	@rm -rf $(SYNTH_DIR)
+	$(call logged,synth,$(SYNTH_NETLIST),$(LOGS)/synth_ctrl.log,tclsh flow/run.tcl $(SYNTH_DIR) synth \
+	    && { test -s $(SYNTH_NETLIST) || { echo "the flow wrote no $(SYNTH_NETLIST)"; exit 1; }; })
+	$(call logged,netlist,$@,$(LOGS)/cells_ctrl.log,tclsh tcl/cells.tcl $(SYNTH_NETLIST) ctrl \
+	    $(STDCELL_SPICE) $(STDCELL_VERILOG) $@)
 
 # The drawn pair's schematic: both tia and the pair, no estimated wiring
 build/cells/tia_pair.spice: build/cells/tia.spice spice/tia_pair.spice
-	cat $^ > $@
+	@cat $^ > $@
+	@echo "netlist  $@"
 
 # ---- the drawn pair --------------------------------------------------------
+# Magic writes the GDS, and KLayout's Python module then adds the resistor
+# layers, both into one log. The script is sourced from stdin because Magic
+# exits 0 after a script given on its command line has failed, and a GDS
+# written before the failure would pass for a good one.
+MAGIC_SOURCE = if {[catch {source layout/tia_pair.tcl} message]} {puts stderr "error: $$message"; exit 1}
+
 layout: build/gds/tia_pair.gds
 
 build/gds/tia_pair.gds: layout/tia_pair.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_pair.tcl
-	@test -s $@ || { echo "layout/tia_pair.tcl wrote no $@"; exit 1; }
+	@rm -f $@
+	$(call logged,layout,$@,$(LOGS)/magic_tia_pair.log,echo '$(MAGIC_SOURCE)' | magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    && { test -s $@ || { echo "layout/tia_pair.tcl wrote no $@"; exit 1; }; })
 
 # ---- the whole channel at tt -----------------------------------------------
 channel: netlists layout
@@ -87,36 +158,57 @@ check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# ---- sweeps outside CI -----------------------------------------------------
-# record_run(config, bench, corner, record, netlist source)
-define record_run
-	echo "generated by make $@ on $$(date -u +%F): signoff sim $(1) $(2) --corner $(3), $(5)" > $(4)
-	signoff sim $(1) $(2) --corner $(3) >> $(4) || echo "signoff sim failed" >> $(4)
-	-grep -hE '^[a-z_0-9]+ += |^code ' build/signoff/*.sim.$(2)/spec/$(2)/$(3)/run.log >> $(4)
+# ---- records outside CI ----------------------------------------------------
+# Each record is a target of its own, named as its file in doc/runs/. A run
+# that fails marks its record and stops make. make -j2 runs two at a time.
+DECK_FIGURES    = grep -hE '^[a-z_0-9]+ += |^code '
+COMMAND_FIGURES = cat
+
+# record_rule(bench, corner, netlist source, log, figures)
+define record_rule
+.PHONY: $(1)_$(2)
+$(1)_$(2): netlists layout
+	@mkdir -p $$(PLOT_RUNS) doc/runs
+	@echo "generated by make $(1) on $$$$(date -u +%F): signoff sim $$(SWEEPS) $(1) --corner $(2), $(3)" > doc/runs/$(1)_$(2).txt
+	@signoff sim $$(SWEEPS) $(1) --corner $(2) --out $$(PLOT_RUNS)/$(1)_$(2) >> doc/runs/$(1)_$(2).txt 2>&1 \
+	    || { echo "signoff sim failed" >> doc/runs/$(1)_$(2).txt; tail -n 25 doc/runs/$(1)_$(2).txt; exit 1; }
+	@$$($(5)) $$(PLOT_RUNS)/$(1)_$(2)/spec/$(1)/$(2)/$(4) >> doc/runs/$(1)_$(2).txt \
+	    || { echo "no figures in $$(PLOT_RUNS)/$(1)_$(2)/spec/$(1)/$(2)/$(4)"; exit 1; }
+	@echo "record   doc/runs/$(1)_$(2).txt (runs $$(PLOT_RUNS)/$(1)_$(2))"
 endef
 
+# ---- sweeps ----------------------------------------------------------------
 sweeps: rq_sweep cf_sweep linear
 
-rq_sweep cf_sweep: netlists layout
-	@mkdir -p doc/runs
-	@$(foreach corner,$(SWEEP_CORNERS),$(call record_run,$(SWEEPS),$@,$(corner),doc/runs/$@_$(corner).txt,extracted pair);)
-	@cat doc/runs/$@_*.txt
+rq_sweep: $(SWEEP_CORNERS:%=rq_sweep_%)
+cf_sweep: $(SWEEP_CORNERS:%=cf_sweep_%)
+linear:   $(PLOT_CORNERS:%=linear_%)
 
-linear: netlists layout
-	@mkdir -p doc/runs
-	@$(foreach corner,$(PLOT_CORNERS),$(call record_run,$(SWEEPS),$@,$(corner),doc/runs/$@_$(corner).txt,extracted pair);)
-	@cat doc/runs/$@_*.txt
+$(foreach corner,$(SWEEP_CORNERS),$(eval $(call record_rule,rq_sweep,$(corner),extracted pair,run.log,DECK_FIGURES)))
+$(foreach corner,$(SWEEP_CORNERS),$(eval $(call record_rule,cf_sweep,$(corner),extracted pair,run.log,DECK_FIGURES)))
+$(foreach corner,$(PLOT_CORNERS),$(eval $(call record_rule,linear,$(corner),extracted pair,run.log,DECK_FIGURES)))
 
-# ---- crossings of the ranges, outside CI -----------------------------------
-crossings: netlists layout
-	@mkdir -p doc/runs
-	@$(foreach corner,$(CROSS_CORNERS),echo "generated by make crossings on $$(date -u +%F): signoff sim $(CROSSINGS) BENCH --corner $(corner), extracted pair" > doc/runs/crossings_$(corner).txt; \
-	    $(foreach bench,$(CROSS_BENCHES),signoff sim $(CROSSINGS) $(bench) --corner $(corner) 2>&1 | head -1 >> doc/runs/crossings_$(corner).txt;))
-	@cat doc/runs/crossings_*.txt
+# ---- crossings of the ranges -----------------------------------------------
+# A crossing records the first line of each bench, its figures, whether its
+# rows are met or not. A bench that prints no figures stops make.
+crossings: $(CROSS_CORNERS:%=crossings_%)
 
-# ---- plots outside CI; need gnuplot ----------------------------------------
-# PLOT_RUNS holds the signoff sim folders behind the plots.
-PLOT_RUNS      ?= build/plots
+define crossing_rule
+.PHONY: crossings_$(1)
+crossings_$(1): netlists layout
+	@mkdir -p $$(PLOT_RUNS) doc/runs
+	@echo "generated by make crossings on $$$$(date -u +%F): signoff sim $$(CROSSINGS) BENCH --corner $(1), extracted pair" > doc/runs/crossings_$(1).txt
+	@for bench in $$(CROSS_BENCHES); do \
+	    signoff sim $$(CROSSINGS) $$$$bench --corner $(1) --out $$(PLOT_RUNS)/crossings_$(1) \
+	        > $$(PLOT_RUNS)/crossings_$(1).log 2>&1; \
+	    grep -m 1 "^$$$$bench $(1): " $$(PLOT_RUNS)/crossings_$(1).log >> doc/runs/crossings_$(1).txt \
+	        || { tail -n 25 $$(PLOT_RUNS)/crossings_$(1).log; echo "$$$$bench failed at $(1), log $$(PLOT_RUNS)/crossings_$(1).log"; exit 1; }; \
+	done
+	@echo "record   doc/runs/crossings_$(1).txt (runs $$(PLOT_RUNS)/crossings_$(1))"
+endef
+$(foreach corner,$(CROSS_CORNERS),$(eval $(call crossing_rule,$(corner))))
+
+# ---- plots -----------------------------------------------------------------
 SCHEMATIC       = benches/schematic.toml
 CORNER_BENCHES  = ac step loop supply noise
 NOISE_CORNERS   = tt,ss_hot
@@ -126,57 +218,80 @@ PLOT_CORNER_SET = $(subst $(space),$(comma),$(PLOT_CORNERS))
 
 plots: netlists layout
 	@mkdir -p $(PLOT_RUNS) doc/plots
-	signoff sim $(CONFIG) ac step wake -j 2 --corner $(PLOT_CORNER_SET) \
-	    --out $(PLOT_RUNS)/curves > $(PLOT_RUNS)/curves.log
-	signoff sim $(CONFIG) noise -j 2 --corner $(NOISE_CORNERS) \
-	    --out $(PLOT_RUNS)/noise > $(PLOT_RUNS)/noise.log
-	tclsh tcl/plot.tcl ac $(PLOT_RUNS)/curves doc/plots/transimpedance.png
-	tclsh tcl/plot.tcl step $(PLOT_RUNS)/curves doc/plots/step.png
-	tclsh tcl/plot.tcl wake $(PLOT_RUNS)/curves doc/plots/wake.png
-	tclsh tcl/plot.tcl noise $(PLOT_RUNS)/noise doc/plots/noise.png
-	klayout -zz -r layout/plot.py -rd gds=build/gds/tia_pair.gds -rd out=doc/plots/tia_pair.png
+	$(call logged,sim,$(PLOT_RUNS)/curves,$(PLOT_RUNS)/curves.log,signoff sim $(CONFIG) ac step wake -j 2 \
+	    --corner $(PLOT_CORNER_SET) --out $(PLOT_RUNS)/curves)
+	$(call logged,sim,$(PLOT_RUNS)/noise,$(PLOT_RUNS)/noise.log,signoff sim $(CONFIG) noise -j 2 \
+	    --corner $(NOISE_CORNERS) --out $(PLOT_RUNS)/noise)
+	$(call logged,plot,doc/plots/transimpedance.png,$(LOGS)/plot_transimpedance.log,tclsh tcl/plot.tcl ac \
+	    $(PLOT_RUNS)/curves doc/plots/transimpedance.png)
+	$(call logged,plot,doc/plots/step.png,$(LOGS)/plot_step.log,tclsh tcl/plot.tcl step \
+	    $(PLOT_RUNS)/curves doc/plots/step.png)
+	$(call logged,plot,doc/plots/wake.png,$(LOGS)/plot_wake.log,tclsh tcl/plot.tcl wake \
+	    $(PLOT_RUNS)/curves doc/plots/wake.png)
+	$(call logged,plot,doc/plots/noise.png,$(LOGS)/plot_noise.log,tclsh tcl/plot.tcl noise \
+	    $(PLOT_RUNS)/noise doc/plots/noise.png)
+	@rm -f doc/plots/tia_pair.png
+	$(call logged,plot,doc/plots/tia_pair.png,$(LOGS)/klayout_plot.log,klayout -zz -r layout/plot.py \
+	    -rd gds=build/gds/tia_pair.gds -rd out=doc/plots/tia_pair.png \
+	    && { test -s doc/plots/tia_pair.png || { echo "layout/plot.py wrote no doc/plots/tia_pair.png"; exit 1; }; })
 
-# record_corners(config, netlist source, record name)
-define record_corners
-	signoff sim $(1) $(CORNER_BENCHES) -j 2 --corner $(PLOT_CORNER_SET) \
-	    --out $(PLOT_RUNS)/$(3) > $(PLOT_RUNS)/$(3).log
-	{ echo "generated by make corner_plots on $$(date -u +%F): signoff sim $(1) $(CORNER_BENCHES) --corner $(PLOT_CORNER_SET), $(2)"; \
-	    tclsh tcl/plot.tcl record $(PLOT_RUNS)/$(3)/spec/values.csv; } > $(PLOT_RUNS)/$(3).txt
-	cp $(PLOT_RUNS)/$(3).txt doc/runs/$(3).txt
-endef
+# ---- figures against corner ------------------------------------------------
+# One record with the extracted pair and one with the schematic pair
+config_corners_extracted = $(CONFIG)
+config_corners_schematic = $(SCHEMATIC)
+source_corners_extracted = extracted pair
+source_corners_schematic = schematic pair
 
-corner_plots: netlists layout
-	@mkdir -p $(PLOT_RUNS) doc/runs doc/plots
-	$(call record_corners,$(CONFIG),extracted pair,corners_extracted)
-	$(call record_corners,$(SCHEMATIC),schematic pair,corners_schematic)
-	tclsh tcl/plot.tcl corners signoff/rumapdfront.limits.toml doc/plots/corners.png \
-	    doc/runs/corners_extracted.txt doc/runs/corners_schematic.txt
+.PHONY: $(CORNER_RECORDS)
+$(CORNER_RECORDS): netlists layout
+	@mkdir -p $(PLOT_RUNS) doc/runs
+	$(call logged,sim,$(PLOT_RUNS)/$@,$(PLOT_RUNS)/$@.log,signoff sim $(config_$@) $(CORNER_BENCHES) -j 2 \
+	    --corner $(PLOT_CORNER_SET) --out $(PLOT_RUNS)/$@)
+	@{ echo "generated by make corner_plots on $$(date -u +%F): signoff sim $(config_$@) $(CORNER_BENCHES) --corner $(PLOT_CORNER_SET), $(source_$@)"; \
+	    tclsh tcl/plot.tcl record $(PLOT_RUNS)/$@/spec/values.csv; } > $(PLOT_RUNS)/$@.txt
+	@cp $(PLOT_RUNS)/$@.txt doc/runs/$@.txt
+	@echo "record   doc/runs/$@.txt (runs $(PLOT_RUNS)/$@)"
 
-# ---- long records of the model, outside CI; need gnuplot -------------------
+corner_plots: $(CORNER_RECORDS)
+	@mkdir -p doc/plots
+	$(call logged,plot,doc/plots/corners.png,$(LOGS)/plot_corners.log,tclsh tcl/plot.tcl corners \
+	    signoff/rumapdfront.limits.toml doc/plots/corners.png $(CORNER_RECORDS:%=doc/runs/%.txt))
+
+# ---- long records of the model ---------------------------------------------
 # Each corner fits the model, runs the record on it and a few of its pulses
-# on the transistors. A failed run marks its record and stops make; a miss
-# against a bound is a figure of the record. make -j2 runs both corners.
-RECORDS        = pulse_train dynamic_range
-RECORD_CORNERS = tt ss_cold
-RECORD_RUNS    = $(PLOT_RUNS)/records
+# on the transistors. A miss against a bound is a figure of the record.
 
-.PHONY: $(RECORDS) $(foreach record,$(RECORDS),$(RECORD_CORNERS:%=$(record)_%))
+.PHONY: $(RECORDS)
 
-# record_rule(record, corner)
-define record_rule
-$(1)_$(2): netlists layout
-	@mkdir -p $$(RECORD_RUNS) doc/runs
-	@echo "generated by make $(1) on $$$$(date -u +%F): signoff sim $$(SWEEPS) $(1) --corner $(2), model and extracted pair" > doc/runs/$(1)_$(2).txt
-	@signoff sim $$(SWEEPS) $(1) --corner $(2) --out $$(RECORD_RUNS)/$(1)_$(2) >> doc/runs/$(1)_$(2).txt 2>&1 \
-	    || { echo "signoff sim failed" >> doc/runs/$(1)_$(2).txt; cat doc/runs/$(1)_$(2).txt; exit 1; }
-	@cat $$(RECORD_RUNS)/$(1)_$(2)/spec/$(1)/$(2)/command.log >> doc/runs/$(1)_$(2).txt
-endef
-$(foreach record,$(RECORDS),$(foreach corner,$(RECORD_CORNERS),$(eval $(call record_rule,$(record),$(corner)))))
+$(foreach record,$(RECORDS),$(foreach corner,$(RECORD_CORNERS),$(eval \
+    $(call record_rule,$(record),$(corner),model and extracted pair,command.log,COMMAND_FIGURES))))
 
 $(RECORDS): %: $(addprefix %_,$(RECORD_CORNERS))
 	@mkdir -p doc/plots
-	tclsh tcl/plot.tcl $@ doc/plots/$@.png $(RECORD_CORNERS:%=$(RECORD_RUNS)/$@_%)
-	@cat $(RECORD_CORNERS:%=doc/runs/$@_%.txt)
+	$(call logged,plot,doc/plots/$@.png,$(LOGS)/plot_$@.log,tclsh tcl/plot.tcl $@ doc/plots/$@.png \
+	    $(RECORD_CORNERS:%=$(PLOT_RUNS)/$@_%))
+
+# ---- planted fault: a slow branch on vbtn ----------------------------------
+# The wake row must miss on a copy of the project with the patch applied.
+# The copy takes the netlists built here, and runs the schematic pair.
+FAULT_RUNS = build/faults
+
+wake_slow_vbtn: netlists
+	@rm -rf $(FAULT_RUNS)/$@
+	@mkdir -p $(FAULT_RUNS)/$@/build doc/runs
+	@rsync -a --exclude /build --exclude /spec --exclude /.git ./ $(FAULT_RUNS)/$@/
+	@rsync -a build/cells $(FAULT_RUNS)/$@/build/
+	@patch -s -p1 -d $(FAULT_RUNS)/$@ < tests/faults/slow_vbtn.patch
+	@{ echo "generated by make $@ on $$(date -u +%F): signoff sim $(CONFIG) wake --corner tt --schematic, schematic pair,"; \
+	    echo "in a copy of the project ($(FAULT_RUNS)/$@) with tests/faults/slow_vbtn.patch applied,"; \
+	    echo "which adds 3 Mohm in series with 1 nF from vbtn to vss. The row wakeup must miss."; } > doc/runs/$@_tt.txt
+	@cd $(FAULT_RUNS)/$@ && signoff sim $(CONFIG) wake --corner tt --schematic --out build/sim \
+	    >> $(CURDIR)/doc/runs/$@_tt.txt 2>&1 || true
+	@$(DECK_FIGURES) $(FAULT_RUNS)/$@/build/sim/spec/wake/tt/run.log >> doc/runs/$@_tt.txt \
+	    || { tail -n 25 doc/runs/$@_tt.txt; echo "no figures in $(FAULT_RUNS)/$@/build/sim/spec/wake/tt/run.log"; exit 1; }
+	@grep -q '^row wakeup, missed' doc/runs/$@_tt.txt \
+	    || { tail -n 25 doc/runs/$@_tt.txt; echo "the row wakeup did not miss with the slow branch on vbtn"; exit 1; }
+	@echo "record   doc/runs/$@_tt.txt (runs $(FAULT_RUNS)/$@/build/sim)"
 
 clean:
 	rm -rf build spec

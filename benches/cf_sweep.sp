@@ -17,11 +17,13 @@ rvcm  vcms vcm 1k
 vpd   pds 0 0
 xdpd  pds pd vddl 0 drive
 xtrim trim0 trim1 trim2 trim3 trim4 vddl 0 trim_drive
+vlg   slg 0 {vdd*lg}
+xdlg  slg lg vddl 0 drive
 iapd  0 apd dc 0 ac 1
 xapd  apd 0 apd_model
 xload outp outn 0 out_load
 cadd  summ outp {cf_add}
-xdut  apd summ outp outn outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd 0
+xdut  apd summ outp outn outp outn pd lg trim0 trim1 trim2 trim3 trim4 vcm vdd 0
 +     rumapdfront_core
 
 .control

@@ -12,6 +12,12 @@
 .param trim_b3   = {floor(trim_mag/8)}
 .param trim_sign = {code < 0 ? 1 : 0}
 
+* ---- gain range ------------------------------------------------------------
+* lg = 1 selects the low range; a deck sets it after this file. At
+* lg_time the pin turns to the other range, by default long after any run.
+.param lg        = 0
+.param lg_time   = 1
+
 * ---- logic driver ----------------------------------------------------------
 * two kit inverters give every logic pin a real edge and source impedance
 .subckt drive in out vddl vss
@@ -56,6 +62,8 @@ vvcm  vcms vss {vcm}
 rvcm  vcms vcm 1k
 xdpd  pds pd vddl vss drive
 xtrim trim0 trim1 trim2 trim3 trim4 vddl vss trim_drive
+vlg   slg  vss pwl(0 {vdd*lg} {lg_time} {vdd*lg} {lg_time + 1n} {vdd*(1 - lg)})
+xdlg  slg lg vddl vss drive
 xload outp outn vss out_load
-xdut  apd outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd vss rumapdfront
+xdut  apd outp outn pd lg trim0 trim1 trim2 trim3 trim4 vcm vdd vss rumapdfront
 .ends testbed

@@ -16,8 +16,11 @@ proc probe {side kind unit quantity} {
     return "$::pair.$side.x$kind$unit.nsg13_lv_nmos\[$quantity\]"
 }
 
-set script "op
-let rdy_v = v(xtb.xdut.xcore.rdy)
+# One operating point a range; lg = 1 selects the low range. The low
+# range's feedback resistance is Rf in parallel with Rlow and its switch.
+proc range_script {range} {
+    global pair units
+    set text "let rdy_v = v(xtb.xdut.xcore.rdy)
 if rdy_v < v(vdd)/2
   echo \"error: rdy is low, the channel is held\"
   quit 1
@@ -25,18 +28,31 @@ end
 let outp_v = v(outp)
 let outn_v = v(outn)
 let rf = $pair.xmain.xrf.nr1\[r_dc\]
-echo \"result out \$&outp_v \$&outn_v\"
-echo \"result rf \$&rf\"
 "
-foreach side {xmain xrepl} {
-    foreach kind {min mcasc} {
-        for {set unit 1} {$unit <= $units} {incr unit} {
-            append script "let margin = [probe $side $kind $unit vds] - [probe $side $kind $unit vdss]\n"
-            append script "echo \"result margin_$kind \$&margin\"\n"
-        }
+    if {$range eq "low"} {
+        append text "let rf = 1/(1/rf + 1/($pair.xmain.xrlow.nr1\[r_dc\] + 1/$pair.xmain.xmlow.nsg13_lv_nmos\[gds\]))\n"
     }
-    append script "let gm = [probe $side min 1 gm]\necho \"result gm \$&gm\"\n"
+    append text "echo \"result out_$range \$&outp_v \$&outn_v\"
+echo \"result rf_$range \$&rf\"
+"
+    foreach side {xmain xrepl} {
+        foreach kind {min mcasc} {
+            for {set unit 1} {$unit <= $units} {incr unit} {
+                append text "let margin = [probe $side $kind $unit vds] - [probe $side $kind $unit vdss]\n"
+                append text "echo \"result margin_${kind}_$range \$&margin\"\n"
+            }
+        }
+        append text "let gm = [probe $side min 1 gm]\necho \"result gm_$range \$&gm\"\n"
+    }
+    return $text
 }
+
+set script "op
+[range_script main]
+alterparam lg = 1
+reset
+op
+[range_script low]"
 
 # The extracted pair is flat, so only a schematic netlist defines tia.
 set netlist [ngspice::read_text [ngspice::need SIGNOFF_NETLIST]]
@@ -57,20 +73,29 @@ $script
 .end"
 
 # ---- run -------------------------------------------------------------------
-set found [measure::results [ngspice::run [file join [ngspice::need SIGNOFF_DIR] op] $deck] \
-    {out rf margin_min margin_mcasc gm}]
-set least {}
-foreach kind {margin_min margin_mcasc} {
-    set values [concat {*}[dict get $found $kind]]
-    if {[llength $values] != 2*$units} {
-        error "$kind: [llength $values] units read, [expr {2*$units}] expected"
-    }
-    set worst [tcl::mathfunc::min {*}$values]
-    puts "${kind}_mv = [format %.2f [expr {$worst*1e3}]]"
-    lappend least $worst
+set wanted {}
+foreach range {main low} {
+    lappend wanted out_$range rf_$range margin_min_$range margin_mcasc_$range gm_$range
 }
-lassign [lindex [dict get $found out] 0] outp outn
-set rf [dict get $found rf]
-puts "out_v = [format %.4f $outp]"
-puts "gm_rf = [format %.3f [expr {$units*[lindex [dict get $found gm] 0]*$rf}]]"
-puts "margin_mv = [format %.2f [expr {[tcl::mathfunc::min {*}$least]*1e3}]]"
+set found [measure::results [ngspice::run [file join [ngspice::need SIGNOFF_DIR] op] $deck] \
+    $wanted]
+
+# Figures of the main range keep their names; the low range's end in _low.
+foreach range {main low} {
+    set suffix [expr {$range eq "main" ? "" : "_low"}]
+    set least {}
+    foreach kind {margin_min margin_mcasc} {
+        set values [concat {*}[dict get $found ${kind}_$range]]
+        if {[llength $values] != 2*$units} {
+            error "${kind}_$range: [llength $values] units read, [expr {2*$units}] expected"
+        }
+        set worst [tcl::mathfunc::min {*}$values]
+        puts "${kind}${suffix}_mv = [format %.2f [expr {$worst*1e3}]]"
+        lappend least $worst
+    }
+    lassign [lindex [dict get $found out_$range] 0] outp outn
+    set rf [dict get $found rf_$range]
+    puts "out${suffix}_v = [format %.4f $outp]"
+    puts "gm_rf${suffix} = [format %.3f [expr {$units*[lindex [dict get $found gm_$range] 0]*$rf}]]"
+    puts "margin${suffix}_mv = [format %.2f [expr {[tcl::mathfunc::min {*}$least]*1e3}]]"
+}

@@ -12,6 +12,8 @@ rumapdfront pair_hold: hold switch resistance of the drawn pair
 vsup  vdd    0 {vdd}
 vhold hold   0 {vdd}
 vholb hold_b 0 0
+vlow  range_low 0 0
+vlowb range_low_b 0 {vdd}
 vvcm  vcm    0 {vcm}
 vvbp  vbp    0 {vdd}
 vvbc  vbc    0 0
@@ -23,7 +25,8 @@ iop   0 outp {i_outp}
 ion   0 outn {i_outn}
 ism   0 summ {i_summ}
 isr   0 sumr {i_sumr}
-xdut  apd summ sumr outp outn outp outn vbp vbc hold hold_b vcm vdd 0 tia_pair
+xdut  apd summ sumr outp outn outp outn vbp vbc hold hold_b range_low range_low_b vcm
++     vdd 0 tia_pair
 
 .control
 let worst = 0

@@ -6,7 +6,7 @@ cgm_bias start-up from an all-zero supply
 * ---- supply and generator --------------------------------------------------
 vsup   vdd      0    pwl(0 0 10n 0 110n {vdd})
 vtie   bias_en  vdd  0
-xbias  vdd 0 bias_en vbp vbc vbtp vbtn rdy cgm_bias
+xbias  vdd 0 bias_en vdd vbp vbc vbtp vbtn rdy cgm_bias
 
 * core current monitor
 xmon   imon vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2

@@ -6,6 +6,27 @@ set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl ngspice.tcl]
 
+# ---- gain range ------------------------------------------------------------
+# With the argument low, the search and the hold run in the low range.
+switch -- [lindex $argv 0] {
+    ""      { set low 0 }
+    low     { set low 1 }
+    default {
+        puts stderr "usage: tclsh benches/trim.tcl ?low?"
+        exit 2
+    }
+}
+if {[llength $argv] > 1} {
+    puts stderr "usage: tclsh benches/trim.tcl ?low?"
+    exit 2
+}
+set rangeName [expr {$low ? "low range" : "main range"}]
+
+# In the low range the summing nodes sit up to 11 % above n1 (ff_hot), so
+# the level check there allows 20 %. A held amplifier at vcm still reads
+# 30 % or more above n1 at every corner.
+set tolerance [expr {$low ? 0.2 : 0.1}]
+
 # ---- deck ------------------------------------------------------------------
 # A live amplifier holds its summing node at the V_GS of an input unit at
 # I_U, which the N unit diode of the generator (n1) repeats. A held one sits
@@ -21,6 +42,7 @@ set levels {
     diode   v(xtb.xdut.xcore.xbias.n1)
     main    v(xtb.xdut.summ)
     replica v(xtb.xdut.xcore.sumr)
+    range   v(xtb.xdut.xcore.range_low)
 }
 
 # One DC solve at the code held in the vector kv, with its results
@@ -89,24 +111,27 @@ proc list_script {codes} {
 }
 
 proc deck {title header script} {
-    global root netlist
-    return [ngspice::dark_deck $title $root $header $netlist $script]
+    global root netlist low rangeName
+    return [ngspice::dark_deck "$title, $rangeName" $root $header $netlist $script \
+        [expr {$low ? ".param lg = 1" : ""}]]
 }
 
 proc simulate {folder deckText} {
     set log [ngspice::run $folder $deckText]
-    return [measure::results $log {offset rdy vdd current_bias level_diode level_main level_replica}]
+    return [measure::results $log \
+        {offset rdy vdd current_bias level_diode level_main level_replica level_range}]
 }
 
 # Pairs each code with its offset and checks that every solve was awake.
 proc offsets {results tolerance} {
-    global unitDesign units
+    global unitDesign units low
     set table [dict create]
     set rdys     [dict get $results rdy]
     set vdds     [dict get $results vdd]
     set diodes   [dict get $results level_diode]
     set mains    [dict get $results level_main]
     set replicas [dict get $results level_replica]
+    set ranges   [dict get $results level_range]
     set biases   [dict get $results current_bias]
     set index 0
     foreach entry [dict get $results offset] {
@@ -118,6 +143,7 @@ proc offsets {results tolerance} {
         measure::check_alive [lindex $rdys $index 0] [lindex $vdds $index 0] \
             [list main [lindex $mains $index 0] replica [lindex $replicas $index 0]] \
             [lindex $diodes $index 0] $tolerance
+        measure::check_range [lindex $ranges $index 0] [lindex $vdds $index 0] $low
         dict set table [expr {int($code)}] $offset
         incr index
     }
@@ -132,12 +158,12 @@ set corners [measure::corner [ngspice::read_text [file join $root signoff rumapd
 set ttHeader [measure::tt_header $header $corners]
 
 set search [offsets [simulate [file join $dir search] \
-    [deck "trim search at tt" $ttHeader [search_script]]] 0.1]
+    [deck "trim search at tt" $ttHeader [search_script]]] $tolerance]
 set code [measure::best_code $search]
 
 set held [offsets [simulate [file join $dir held] \
     [deck "trim held at [ngspice::need SIGNOFF_CORNER]" $header \
-        [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] 0.1]
+        [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] $tolerance]
 
 set stepTt   [expr {([dict get $search 8] - [dict get $search -8])/16.0}]
 set stepHere [expr {([dict get $held 8] - [dict get $held -8])/16.0}]

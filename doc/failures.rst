@@ -183,12 +183,27 @@ recorded (``pd_hold`` at ss_cold, schematic):
   1 pF (see 1.15): 1.177 V at ss_cold and 1.153 V at ss_hot, extracted
   pair. At tt and at the fast corners ``sum`` stays below vdd.
 
+* Fifth attempt, a clamp-gate capacitor of 3.5 pF (cap_cmim 48 um by
+  48 um) in place of 1 pF: ``sum`` peaks 34 mV above vdd at ss_cold
+  (schematic pair, ``pd_hold``), against 103 mV with 1 pF in the same run.
+  With divider units ten times longer as well (36 ns becomes 360 ns) it
+  peaks 17 mV above vdd, while the hold row at 10 uA moves from 15.9 to
+  20.8 mV, beyond its 20 mV, because the divider no longer draws part of
+  the APD current from the vcm pin.
+* Sixth attempt, the divider fed from vdd instead of vcm, so that the lift
+  of the vcm pin no longer reaches the gate (gate at vdd/3, units of 55 um
+  and 110 um): 34 mV above vdd at ss_cold, the hold row at 21.4 mV, and the
+  divider's current counted in the power-down vdd current (2.7 uA at
+  ff_hot with 55 um units, beyond the specification's 2 uA).
+
 The cause is the window at 1.08 V. The clamp must stay off with ``sum`` at
 vcm (0.54 V), which sets a gate near 2/3 vcm at ff_hot, where \|Vtp\| is
 lowest, and at ss_cold it then needs about 0.7 V of source-gate voltage to
 sink 5 mA. A gate reference that tracks \|Vtp\| would widen the window. The
 design keeps the last state, which meets every row of 1 mA, and the 5 mA
-case stays on the pending list with its figure.
+case stays on the pending list with its figure. None of the six attempts
+met it at ss_cold, and the gate capacitor stays at 1 pF, which keeps the
+pair's area inside its row.
 
 1.14 Power-down transient crawled at ss_cold with the extracted pair
 --------------------------------------------------------------------
@@ -243,3 +258,44 @@ lags such a pair by about 43 degrees, which a real pole of the loop near
 -3 dB frequency, and the model carries it as OMEGA_P. Q is 0.64 to 0.67,
 the bandwidth error at most 0.18 % and the model's overshoot 2.14 % at tt
 (``model`` at five corners).
+
+1.18 Low range starved of bias at ss_cold
+-----------------------------------------
+
+The first cut of the low range switched in two load units for the current
+of R_S_low, so the input units kept the main range's current. Its
+incremental transimpedance bent up by 1 dB at 208 uA at ss_hot and at
+75 uA at ss_cold (``linear_low``, schematic pair), against the own row's
+300 uA. In the low range 1/gm is a third of Rf_low, so Zt follows gm
+(Zt is about Rf_low - (1 + Rf_low/R_S_low)/gm). At ss_cold the constant-gm
+generator gives each input unit only 25 uA, in moderate inversion
+(gm/I of 18 per volt), and 300 uA of signal raises the stack's current 2.5
+times and gm by 70 %. Attempts, each run with ``linear_low`` and
+``headroom`` at ss_cold, ss_hot and ff_hot:
+
+* Four load units in the low range, the extra two feeding the input units:
+  113 uA at ss_cold and 478 uA at ss_hot, but the input units' margin fell
+  to 28 mV at ss_hot, below the cascode-margin row, because the cascode's
+  Vgs rose with its current.
+* Six load units, with vbc lifted about 50 mV in the low range by R_C_low
+  in series with R_C in the generator: 143 uA at ss_cold, 469 uA at
+  ss_hot, 402 uA at ff_hot, margins at least 47 mV.
+* Ten and sixteen load units with a larger lift: 190 and 234 uA at
+  ss_cold, while the cascode margin at ff_hot fell to 14 mV with sixteen
+  units and the load units' drains added to the main range's output.
+
+The design keeps the six load units and the lift of vbc. The low range's
+linear range holds at every corner but ss_cold, where it would need about
+four times the stack current with more cascode units on ``out``, beyond
+the main range's capacitance budget. The row stays on the pending list
+with its figure.
+
+1.19 Switch of R_C_low moved the main range's cascode bias
+----------------------------------------------------------
+
+R_C_low is shorted in the main range by an NMOS switch. A 5 um switch
+carried the generator's 50 uA of cascode-bias current with enough drop to
+raise vbc by about 7 mV, and the cascode margin at ff_hot fell from 56 to
+48 mV in the main range (``headroom`` at ff_hot, schematic pair). The
+switch is 20 um wide, and the margin is back to 54 mV.
+

@@ -4,6 +4,7 @@
 # Devices sit in horizontal bands. Terminals land on Metal3 tracks of their
 # band, and Metal4 spines join the tracks of one net across bands. The main
 # amplifier (A) lies at x < 0 and the replica (B) mirrors it at x > 0.
+# Signal capacitors sit below the bands and the clamp capacitors above them.
 
 set root [pwd]
 file mkdir build/layout build/gds
@@ -53,9 +54,14 @@ proc boxmicrons {} {
 
 # ---- device cells ----------------------------------------------------------
 # Each cell is drawn once. Its geometry, relative to the cell origin, is read
-# back from the generator's own port labels.
-proc mos {kind w l nf side} {
+# back from the generator's own port labels. The generator covers every
+# stripe with Metal2. A smaller via coverage (percent, centred) leaves it at
+# the middle only, which cuts the coupling between source and drain.
+proc mos {kind w l nf side {vias 100}} {
     set name [string map {. p} "${kind}_w${w}_l${l}_f${nf}_$side"]
+    if {$vias != 100} {
+        append name _v$vias
+    }
     if {[dict exists $::geometry $name]} {
         return $name
     }
@@ -68,6 +74,8 @@ proc mos {kind w l nf side} {
     dict set parameters topc [expr {$side eq "t"}]
     dict set parameters botc [expr {$side eq "b"}]
     dict set parameters conn_gates [expr {$l < 0.3}]
+    dict set parameters viasrc $vias
+    dict set parameters viadrn $vias
     sg13g2::sg13_lv_${kind}_draw $parameters
     save $name
     select top cell
@@ -132,13 +140,17 @@ proc place {cell x y} {
 
 # ---- nets of the two amplifiers --------------------------------------------
 set geometry [dict create]
-set shared {vss vdd vcm vbp vbc hold hold_b}
+set shared {vss vdd vcm vbp vbc hold hold_b range_low range_low_b}
 set portname {
     A,sum summ   B,sum sumr   A,out outp   B,out outn
     A,fb  fbp    B,fb  fbn    A,apd apd    B,apd dummy
 }
 
 proc net {side name} {
+    if {[string match *#* $name]} {
+        lassign [split $name #] base slot
+        return "[net $side $base]#$slot"
+    }
     if {$name in $::shared} {
         return $name
     }
@@ -328,27 +340,33 @@ proc array_pair {rows cells dummy spacing drain source gate centres tie} {
 }
 
 # ---- device cells ----------------------------------------------------------
-set load_t  [mos pmos 5 0.5 2 t]
-set load_b  [mos pmos 5 0.5 2 b]
-set casc_t  [mos nmos 5 0.25 8 t]
-set casc_b  [mos nmos 5 0.25 8 b]
-set input_t [mos nmos 5 0.5 2 t]
-set input_b [mos nmos 5 0.5 2 b]
-set clamp   [mos pmos 5 0.13 20 t]
-set clampin [mos pmos 10 0.13 20 t]
-set holdp   [mos pmos 5 0.13 4 t]
-set biasp   [mos pmos 10 0.13 2 t]
-set parkp   [mos pmos 1 0.13 1 t]
-set holdn   [mos nmos 5 0.13 4 t]
-set biasn   [mos nmos 10 0.13 2 t]
-set parkn   [mos nmos 1 0.13 1 t]
-set shiftn  [mos nmos 2 0.13 1 t]
-set rf      [resistor rppd 1.0 10.8]
-set rq      [resistor rppd 10.0 0.5]
-set rdiv    [resistor rhigh 0.5 5.5]
-set cf      [capacitor 15.0]
-set cclamp  [capacitor 25.0]
-set cdummy  [capacitor 25.65]
+set load_t      [mos pmos 5 0.5 2 t]
+set load_b      [mos pmos 5 0.5 2 b]
+set casc_t      [mos nmos 5 0.25 8 t]
+set casc_b      [mos nmos 5 0.25 8 b]
+set input_t     [mos nmos 5 0.5 2 t]
+set input_b     [mos nmos 5 0.5 2 b]
+set clamp       [mos pmos 5 0.13 20 t]
+set clampin     [mos pmos 10 0.13 20 t]
+set holdp       [mos pmos 5 0.13 4 t]
+set biasp       [mos pmos 10 0.13 2 t]
+set parkp       [mos pmos 1 0.13 1 t]
+set holdn       [mos nmos 5 0.13 4 t]
+set biasn       [mos nmos 10 0.13 2 t]
+set parkn       [mos nmos 1 0.13 1 t]
+set shiftn      [mos nmos 2 0.13 1 t]
+set switch_low  [mos nmos 10 0.13 10 t 20]
+set shift_low   [mos nmos 5 0.13 2 t]
+set load_low    [mos pmos 5 0.5 2 t 20]
+set load_switch [mos pmos 5 0.13 8 t]
+set rf          [resistor rppd 1.0 10.8]
+set rq          [resistor rppd 10.0 0.5]
+set rdiv        [resistor rhigh 0.5 5.5]
+set rlow        [resistor rppd 1.0 4.6]
+set cf          [capacitor 15.0]
+set clow        [capacitor 17.5]
+set cclamp      [capacitor 25.0]
+set cdummy      [capacitor 25.65]
 
 load tia_pair -silent
 box 0 0 0 0
@@ -359,31 +377,46 @@ set lender [dict create]
 set ties   {}
 
 # ---- capacitors ------------------------------------------------------------
+# A capacitor is {cell x top bottom x_top x_bottom}, the last two being the
+# x of the plate tabs. Clow turns both tabs towards the axis to keep fb and
+# feedback_low short.
 set capacitors {}
 set half_cf [lindex [dict get $geometry $cf bbox] 2]
+set half_clow [lindex [dict get $geometry $clow bbox] 2]
 set half_cclamp [lindex [dict get $geometry $cclamp bbox] 2]
 set half_cdummy [lindex [dict get $geometry $cdummy bbox] 2]
 set plate_top [expr {2 * $half_cdummy}]
 set x_cf [expr {1.0 + $half_cf}]
-set x_cclamp [expr {$x_cf + $half_cf + 1.5 + $half_cclamp}]
+set x_clow [expr {$x_cf + $half_cf + 1.5 + $half_clow}]
+set x_feedback [expr {$x_clow - 2.0}]
 foreach side {A B} sign {-1 1} {
-    lappend capacitors [list $cf [expr {$sign * $x_cf}] [net $side sum] [net $side fb]]
-    lappend capacitors [list $cclamp [expr {$sign * $x_cclamp}] [net $side clamp_gate] vss]
+    lappend capacitors [list $cf [expr {$sign * $x_cf}] [net $side sum] [net $side fb] \
+        [expr {$sign * ($x_cf - 2.0)}] [expr {$sign * ($x_cf + 2.0)}]]
+    lappend capacitors [list $clow [expr {$sign * $x_clow}] [net $side fb] [net $side feedback_low] \
+        [expr {$sign * ($x_clow - 6.0)}] [expr {$sign * $x_feedback}]]
 }
 
 # ---- resistor band ---------------------------------------------------------
 # Level shift, feedback and quench resistors sit side by side near the axis;
-# the clamp divider runs outwards. Pad links carry the inner nodes.
+# the clamp divider runs outwards. The low range's feedback resistor and
+# level shift sit between the quench resistor and the divider. Pad links
+# carry the inner nodes.
 set cursor [expr {$plate_top + 4.0}]
 set resistors {}
 set x_rq [expr {7.5 + 2.0 + 5.0}]
-set x_div [expr {$x_rq + 5.0 + 1.5}]
+set x_low [expr {$x_rq + 5.0 + 1.5}]
+set x_shift [expr {$x_low + 7.0}]
+set x_div [expr {$x_low + 8.0}]
 foreach side {A B} sign {-1 1} {
     lappend resistors [list $rf [expr {$sign * 1.5}] [net $side sum] [net $side fb]]
     lappend resistors [list $rf [expr {$sign * 3.5}] [net $side sum] shift1]
     lappend resistors [list $rf [expr {$sign * 5.5}] shift2 shift1]
     lappend resistors [list $rf [expr {$sign * 7.5}] shift2 [net $side shift3]]
     lappend resistors [list $rq [expr {$sign * $x_rq}] [net $side sum] [net $side apd]]
+    lappend resistors [list $rlow [expr {$sign * $x_low}] [net $side feedback_low] [net $side fb]]
+    lappend resistors [list $rlow [expr {$sign * ($x_low + 2.0)}] [net $side sum] shift_low1]
+    lappend resistors [list $rlow [expr {$sign * ($x_low + 4.0)}] shift_low2 shift_low1]
+    lappend resistors [list $rlow [expr {$sign * ($x_low + 6.0)}] shift_low2 [net $side shift_low3]]
     for {set k 0} {$k < 9} {incr k} {
         set upper [expr {$k == 2 ? [net $side clamp_gate] : ($k == 8 ? "vss" : "")}]
         set lower [expr {$k == 0 ? "vcm" : ""}]
@@ -391,12 +424,14 @@ foreach side {A B} sign {-1 1} {
     }
 }
 band res $resistors {} \
-    [list [both sum] [both clamp_gate] vss] \
-    [list [both fb] [both shift3] [both apd] vcm] \
+    [list [both sum] [both clamp_gate] [both feedback_low] vss] \
+    [list [both apd] [both shift3] vcm [both shift_low3] [both fb]] \
     ptap
 foreach sign {-1 1} {
     jumper res $rf [expr {$sign * 3.5}] [expr {$sign * 5.5}] bottom
     jumper res $rf [expr {$sign * 5.5}] [expr {$sign * 7.5}] top
+    jumper res $rlow [expr {$sign * ($x_low + 2.0)}] [expr {$sign * ($x_low + 4.0)}] bottom
+    jumper res $rlow [expr {$sign * ($x_low + 4.0)}] [expr {$sign * ($x_low + 6.0)}] top
     for {set k 0} {$k < 8} {incr k} {
         set end [expr {$k % 2 ? "bottom" : "top"}]
         jumper res $rdiv [expr {$sign * ($x_div + 1.3 * $k)}] [expr {$sign * ($x_div + 1.3 * ($k + 1))}] $end
@@ -404,22 +439,31 @@ foreach sign {-1 1} {
 }
 
 # ---- switch and clamp bands ------------------------------------------------
+# The range switch Mlow joins the hold switches next to the summing node
+# spine. The low range's load units and their switch follow the output's
+# hold switch. Their gate track is a second load_gate track, because a gate
+# pad cannot reach a centre track past the stripes at 0.5 um.
 band hold_n [pair [list \
         [list $holdn sum vcm hold] \
         [list $holdn out vcm hold] \
-        [list $shiftn shift3 vss hold_b]]] \
-    [list [both shift3] -0.9 vss -0.3 [both sum] 0.3 vcm 0.9 [both out] 1.5] \
-    {hold hold_b} {} ptap
+        [list $shiftn shift3 vss hold_b] \
+        [list $switch_low feedback_low sum range_low] \
+        [list $shift_low shift_low3 vss range_low]]] \
+    [list vcm -2.7 [both feedback_low] -2.1 [both out] -1.5 [both shift_low3] -0.9 \
+        [both shift3] -0.3 vss 0.3 [both sum] 1.5] \
+    {hold hold_b range_low} {} ptap
 set cursor [expr {$cursor + 1.0}]
 band bias_p [pair [list \
         [list $holdp sum vcm hold_b] \
         [list $holdp out vcm hold_b] \
+        {*}[lrepeat 6 [list $load_low out load_low load_gate#gate]] \
+        [list $load_switch load_low vdd range_low_b] \
         [list $biasp load_gate vbp hold] \
         [list $biasp cascode_gate vbc hold] \
         [list $parkp load_gate vdd hold_b]]] \
-    [list [both load_gate] -0.9 vdd -0.3 [both sum] 0.3 vcm 0.9 [both out] 1.5 \
-        vbp -1.5 [both cascode_gate] 2.1 vbc -2.1] \
-    {hold_b hold} {} ntap
+    [list [both load_low] -2.7 vcm -2.1 vbp -1.5 [both load_gate] -0.9 vdd -0.3 vbc 0.3 \
+        [both cascode_gate] 0.9 [both out] 1.5 [both sum] 2.1] \
+    [list hold_b hold range_low_b [both load_gate#gate]] {} ntap
 band clamp_p [pair [list \
         [list $clamp vss sum out] \
         [list $clampin vss sum clamp_gate]]] \
@@ -453,24 +497,36 @@ band bias_n [pair [list \
     [list [both cascode_gate] -0.9 vss -0.3 [both load_gate] 0.3 vbp 0.9 vbc 1.5] \
     {hold_b hold} {} ptap
 
+# ---- clamp capacitor tracks ------------------------------------------------
+# The clamp capacitors lie above the bias switches, clear of every signal
+# net, and reach the channels through two tracks below them.
+set y_clamp_gate [expr {$cursor + 0.3}]
+set y_clamp_vss [expr {$cursor + 0.9}]
+set clamp_edge [expr {$y_clamp_vss + 3.4}]
+dict set slots clamp [dict create [net A clamp_gate] $y_clamp_gate \
+    [net B clamp_gate] $y_clamp_gate vss $y_clamp_vss]
+set x_cclamp [expr {1.0 + $half_cclamp}]
+
 # ---- channels --------------------------------------------------------------
 # Spines of one amplifier's own nets run in its channel; shared nets get a
 # spine in both channels. The summing node, output and cascode node run
-# inside the arrays instead, at an x that all their bands reach anyway.
+# inside the arrays instead, at an x that all their bands reach anyway. So
+# do the low range's feedback_low and shift_low3, from the capacitor row and
+# the resistor band up to their switches.
 set reach 0.0
 dict for {band box} $extent {
     lassign $box left low right high
     set reach [expr {max($reach, -$left, $right)}]
 }
-set reach [expr {max($reach, $x_cclamp + $half_cclamp)}]
 set channel {}
-foreach {name x} {sum 2.5 out 5.5 drain 7.0} {
+foreach {name x} [list sum 2.5 out 5.5 drain 7.0 feedback_low $x_feedback shift_low3 $x_shift] {
     foreach side {A B} sign {-1 1} {
         dict lappend channel [net $side $name] [expr {$sign * $x}]
     }
 }
 set index 0
-foreach name {load_gate cascode_gate clamp_gate shift3 vss vdd vcm vbp vbc hold hold_b} {
+foreach name {load_gate cascode_gate clamp_gate shift3 vss vdd vcm vbp vbc hold hold_b \
+        range_low range_low_b} {
     set x [expr {$reach + 1.2 + 0.8 * $index}]
     foreach side {A B} sign {-1 1} {
         dict lappend channel [net $side $name] [expr {$sign * $x}]
@@ -513,31 +569,45 @@ foreach x $xs {
 }
 
 # ---- capacitors and their spines -------------------------------------------
-# Each plate leaves upwards: the bottom plate (Metal5) through a tab, the top
-# plate (TopMetal1) through TopVia1 onto a Metal5 island. A short spine takes
-# both to their tracks in the resistor band.
-set x_dummy [expr {$outer + 1.5 + $half_cdummy}]
-lappend capacitors [list $cdummy $x_dummy [net B apd] vss]
-foreach capacitor $capacitors {
-    lassign $capacitor cell x upper lower
-    set half [lindex [dict get $geometry $cell bbox] 2]
-    set y [expr {$plate_top - $half}]
+# Each plate leaves towards its tracks: the bottom plate (Metal5) through a
+# tab, the top plate (TopMetal1) through TopVia1 onto a Metal5 island. A
+# short spine takes both to their tracks. The signal capacitors face up to
+# the resistor band and the clamp capacitors face down.
+proc plates {cell x edge direction band upper lower x_upper x_lower} {
+    set half [lindex [dict get $::geometry $cell bbox] 2]
+    set y [expr {$edge - $direction * $half}]
     place $cell $x $y
-    set sign [expr {$x < 0 ? -1 : 1}]
-    set x_top [expr {$x - $sign * 2.0}]
-    set x_bottom [expr {$x + $sign * 2.0}]
-    rect m6 [expr {$x_top - 1.0}] $y [expr {$x_top + 1.0}] [expr {$plate_top + 3.0}]
-    setbox [expr {$x_top - 0.31}] [expr {$plate_top + 1.99}] [expr {$x_top + 0.31}] [expr {$plate_top + 2.61}]
+    set y_island [expr {$edge + $direction * 2.3}]
+    set y_tab [expr {$edge + $direction * 0.6}]
+    set y_end [expr {$edge + $direction * 3.0}]
+    rect m6 [expr {$x_upper - 1.0}] [expr {min($y, $y_end)}] [expr {$x_upper + 1.0}] [expr {max($y, $y_end)}]
+    setbox [expr {$x_upper - 0.31}] [expr {$y_island - 0.31}] [expr {$x_upper + 0.31}] [expr {$y_island + 0.31}]
     sg13g2::via5_draw
-    cut 4 $x_top [expr {$plate_top + 2.3}]
-    rect m5 [expr {$x_bottom - 0.5}] [expr {$plate_top - 0.2}] [expr {$x_bottom + 0.5}] [expr {$plate_top + 0.9}]
-    cut 4 $x_bottom [expr {$plate_top + 0.6}]
-    foreach terminal [list $upper $lower] x_spine [list $x_top $x_bottom] y0 [list [expr {$plate_top + 2.3}] [expr {$plate_top + 0.6}]] {
-        spine_add $terminal $x_spine $y0
-        set ytrack [track_add res $terminal $x_spine]
+    cut 4 $x_upper $y_island
+    set y0 [expr {$edge - $direction * 0.2}]
+    set y1 [expr {$edge + $direction * 0.9}]
+    rect m5 [expr {$x_lower - 0.5}] [expr {min($y0, $y1)}] [expr {$x_lower + 0.5}] [expr {max($y0, $y1)}]
+    cut 4 $x_lower $y_tab
+    foreach terminal [list $upper $lower] x_spine [list $x_upper $x_lower] y_via [list $y_island $y_tab] {
+        spine_add $terminal $x_spine $y_via
+        set ytrack [track_add $band $terminal $x_spine]
         spine_add $terminal $x_spine $ytrack
         cut 3 $x_spine $ytrack
     }
+}
+
+# The dummy keeps 6 um from Clow B, because their facing top plates would
+# otherwise couple fb of the replica alone.
+set x_dummy [expr {max($outer + 2.5, $x_clow + $half_clow + 6.0 + $half_cdummy)}]
+lappend capacitors [list $cdummy $x_dummy [net B apd] vss [expr {$x_dummy - 2.0}] [expr {$x_dummy + 2.0}]]
+foreach capacitor $capacitors {
+    lassign $capacitor cell x upper lower x_upper x_lower
+    plates $cell $x $plate_top 1 res $upper $lower $x_upper $x_lower
+}
+foreach side {A B} sign {-1 1} {
+    set x [expr {$sign * $x_cclamp}]
+    plates $cclamp $x $clamp_edge -1 clamp [net $side clamp_gate] vss \
+        [expr {$x + $sign * 2.0}] [expr {$x - $sign * 2.0}]
 }
 
 # ---- tracks to channel spines ----------------------------------------------
@@ -562,6 +632,9 @@ dict for {key xs} $tracks {
 dict for {key ys} $spines {
     lassign [split $key ,] name x
     set ys [lsort -real $ys]
+    if {[lindex $ys end] - [lindex $ys 0] < 0.3} {
+        lappend ys [expr {[lindex $ys 0] + 0.3}]
+    }
     rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
 }
 
@@ -573,7 +646,7 @@ proc port_label {name layer x y} {
 }
 
 set index 1
-foreach name {apd summ sumr outp outn fbp fbn vbp vbc hold hold_b vcm vdd vss} {
+foreach name {apd summ sumr outp outn fbp fbn vbp vbc hold hold_b range_low range_low_b vcm vdd vss} {
     set found 0
     dict for {key ys} $spines {
         lassign [split $key ,] spine x

@@ -23,6 +23,7 @@ module bandwidth_tb;
     real        apd  = 0.0;
     real        vcm  = `VCM;
     logic       pd   = 1'b1;
+    logic       lg   = 1'b0;
     logic [4:0] trim = 5'b00000;
     real        outp, outn;
 
@@ -41,6 +42,7 @@ module bandwidth_tb;
     ) dut (
         .apd  (apd),
         .pd   (pd),
+        .lg   (lg),
         .trim (trim),
         .vcm  (vcm),
         .outp (outp),

@@ -21,6 +21,7 @@
     real        apd  = 0.0;
     real        vcm  = `VCM;
     logic       pd   = 1'b1;
+    logic       lg   = 1'b0;
     logic [4:0] trim = 5'b00000;
     real        outp, outn;
 
@@ -39,6 +40,7 @@
     ) dut (
         .apd  (apd),
         .pd   (pd),
+        .lg   (lg),
         .trim (trim),
         .vcm  (vcm),
         .outp (outp),

@@ -19,6 +19,7 @@ module rumapdfront #(
 ) (
     input  real        apd,
     input  logic       pd,
+    input  logic       lg,
     input  logic [4:0] trim,
     input  real        vcm,
     output real        outp,
@@ -58,17 +59,21 @@ module rumapdfront #(
     // ---- control logic ----------------------------------------------------
     logic       rdy = 1'b0;
     logic       hold, hold_b, bias_en;
+    logic       range_low, range_low_b;
     logic [3:0] src_en_b, snk_en;
 
     ctrl logic_core (
-        .pd       (pd),
-        .rdy      (rdy),
-        .trim     (trim),
-        .hold     (hold),
-        .hold_b   (hold_b),
-        .bias_en  (bias_en),
-        .src_en_b (src_en_b),
-        .snk_en   (snk_en)
+        .pd          (pd),
+        .rdy         (rdy),
+        .lg          (lg),
+        .trim        (trim),
+        .hold        (hold),
+        .hold_b      (hold_b),
+        .bias_en     (bias_en),
+        .range_low   (range_low),
+        .range_low_b (range_low_b),
+        .src_en_b    (src_en_b),
+        .snk_en      (snk_en)
     );
 
     // ---- bias ready -------------------------------------------------------
@@ -93,12 +98,14 @@ module rumapdfront #(
             rdy = 1'b1;
 
     // ---- trim code from the enables ---------------------------------------
+    // The outputs follow the main range only, but an unknown range still
+    // makes them unknown, as it would on the chip.
     integer code  = 0;
     logic   known = 1'b0;
 
     always begin : decode
         integer i;
-        known = (^{hold, bias_en, src_en_b, snk_en} !== 1'bx);
+        known = (^{hold, bias_en, range_low, src_en_b, snk_en} !== 1'bx);
         code  = 0;
         for (i = 0; i < 4; i = i + 1) begin
             if (src_en_b[i] === 1'b0 && snk_en[i] === 1'b1)
@@ -110,7 +117,7 @@ module rumapdfront #(
         end
         // The enables of one trim change settle in separate delta cycles,
         // so the decode waits for the end of the time step.
-        @(hold or bias_en or src_en_b or snk_en) #0;
+        @(hold or bias_en or range_low or src_en_b or snk_en) #0;
     end
 
     // ---- swing limit ------------------------------------------------------

@@ -4,14 +4,15 @@
 
 * ---- core: the macro with both feedback ends brought out -------------------
 * The stability bench breaks the loops at fbp and fbn; the macro ties them below.
-.subckt rumapdfront_core apd summ outp outn fbp fbn pd trim0 trim1 trim2 trim3 trim4
+.subckt rumapdfront_core apd summ outp outn fbp fbn pd lg trim0 trim1 trim2 trim3 trim4
 + vcm vdd vss
-xbias  vdd vss bias_en vbp vbc vbtp vbtn rdy cgm_bias
-xctrl  vdd vss pd rdy trim0 trim1 trim2 trim3 trim4 hold hold_b bias_en
-+      src_en_b0 src_en_b1 src_en_b2 src_en_b3 snk_en0 snk_en1 snk_en2 snk_en3 ctrl
-xpair  apd summ sumr outp outn fbp fbn vbp vbc hold hold_b vcm vdd vss tia_pair
+xbias  vdd vss bias_en range_low_b vbp vbc vbtp vbtn rdy cgm_bias
+xctrl  vdd vss pd rdy lg trim0 trim1 trim2 trim3 trim4 hold hold_b bias_en
++      range_low range_low_b src_en_b0 src_en_b1 src_en_b2 src_en_b3 snk_en0 snk_en1 snk_en2 snk_en3 ctrl
+xpair  apd summ sumr outp outn fbp fbn vbp vbc hold hold_b range_low range_low_b
++      vcm vdd vss tia_pair
 xdac   sumr vbtp vbtn src_en_b0 src_en_b1 src_en_b2 src_en_b3
-+      snk_en0 snk_en1 snk_en2 snk_en3 vdd vss trim_dac
++      snk_en0 snk_en1 snk_en2 snk_en3 range_low range_low_b vdd vss trim_dac
 
 * estimated wiring between blocks, about 0.2 fF/um
 xwvbp    vbp    vss cap_cmim w=3.6u l=3.6u
@@ -24,7 +25,7 @@ xwsumr   sumr   vss cap_cmim w=2.6u l=2.6u
 .ends rumapdfront_core
 
 * ---- macro -----------------------------------------------------------------
-.subckt rumapdfront apd outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd vss
-xcore apd summ outp outn outp outn pd trim0 trim1 trim2 trim3 trim4 vcm vdd vss
+.subckt rumapdfront apd outp outn pd lg trim0 trim1 trim2 trim3 trim4 vcm vdd vss
+xcore apd summ outp outn outp outn pd lg trim0 trim1 trim2 trim3 trim4 vcm vdd vss
 +     rumapdfront_core
 .ends rumapdfront

@@ -8,22 +8,28 @@ module channel_tb;
     // ---- ctrl alone -------------------------------------------------------
     logic       pd;
     logic       rdy;
+    logic       lg;
     logic [4:0] trim;
     logic       hold;
     logic       hold_b;
     logic       bias_en;
+    logic       range_low;
+    logic       range_low_b;
     logic [3:0] src_en_b;
     logic [3:0] snk_en;
 
     ctrl logic_alone (
-        .pd       (pd),
-        .rdy      (rdy),
-        .trim     (trim),
-        .hold     (hold),
-        .hold_b   (hold_b),
-        .bias_en  (bias_en),
-        .src_en_b (src_en_b),
-        .snk_en   (snk_en)
+        .pd          (pd),
+        .rdy         (rdy),
+        .lg          (lg),
+        .trim        (trim),
+        .hold        (hold),
+        .hold_b      (hold_b),
+        .bias_en     (bias_en),
+        .range_low   (range_low),
+        .range_low_b (range_low_b),
+        .src_en_b    (src_en_b),
+        .snk_en      (snk_en)
     );
 
     // ---- channel model ----------------------------------------------------
@@ -32,11 +38,13 @@ module channel_tb;
     real        outp;
     real        outn;
     logic       channel_pd;
+    logic       channel_lg;
     logic [4:0] channel_trim;
 
     rumapdfront channel (
         .apd  (apd),
         .pd   (channel_pd),
+        .lg   (channel_lg),
         .trim (channel_trim),
         .vcm  (vcm),
         .outp (outp),
@@ -85,11 +93,13 @@ module channel_tb;
     // ---- ctrl checks ------------------------------------------------------
     task automatic check_ctrl;
         logic       awake;
+        logic       low_expected;
         integer     code;
         logic [3:0] src_expected;
         logic [3:0] snk_expected;
 
         awake        = (pd === 1'b0) && (rdy === 1'b1);
+        low_expected = awake && (lg === 1'b1);
         code         = signed_code(trim);
         src_expected = 4'b1111;
         snk_expected = 4'b0000;
@@ -105,39 +115,60 @@ module channel_tb;
                             " src_en_b %b snk_en %b, expected %b %b %b %b %b"},
                            pd, rdy, trim, hold, hold_b, bias_en, src_en_b, snk_en,
                            !awake, awake, !pd, src_expected, snk_expected));
+        checks++;
+        if (range_low !== low_expected || range_low_b !== !low_expected)
+            fail($sformatf({"ctrl pd %b rdy %b lg %b: range_low %b range_low_b %b,",
+                            " expected %b %b"},
+                           pd, rdy, lg, range_low, range_low_b,
+                           low_expected, !low_expected));
     endtask
 
     task automatic sweep_ctrl;
         for (int p = 0; p < 2; p++) begin
             for (int r = 0; r < 2; r++) begin
-                for (int code = 0; code < 32; code++) begin
-                    pd   = p[0];
-                    rdy  = r[0];
-                    trim = code[4:0];
-                    #1000;
-                    check_ctrl();
+                for (int l = 0; l < 2; l++) begin
+                    for (int code = 0; code < 32; code++) begin
+                        pd   = p[0];
+                        rdy  = r[0];
+                        lg   = l[0];
+                        trim = code[4:0];
+                        #1000;
+                        check_ctrl();
+                    end
                 end
             end
         end
 
-        // codes in a scrambled order while awake, then pd and rdy toggled under a code
+        // codes and ranges in a scrambled order while awake
         pd  = 1'b0;
         rdy = 1'b1;
         for (int step = 0; step < 64; step++) begin
             trim = 5'((step * 13 + 7) % 32);
+            lg   = step[0] ^ step[2];
             #1000;
             check_ctrl();
         end
+
+        // pd, rdy and lg toggled under a code, in both ranges
         for (int position = 0; position < 5; position++) begin
-            trim = 5'b10101 ^ (5'b1 << position);
-            rdy  = 1'b0;
-            #1000 check_ctrl();
-            rdy  = 1'b1;
-            #1000 check_ctrl();
-            pd   = 1'b1;
-            #1000 check_ctrl();
-            pd   = 1'b0;
-            #1000 check_ctrl();
+            for (int l = 0; l < 2; l++) begin
+                trim = 5'b10101 ^ (5'b1 << position);
+                lg   = l[0];
+                rdy  = 1'b0;
+                #1000 check_ctrl();
+                lg   = !lg;
+                #1000 check_ctrl();
+                rdy  = 1'b1;
+                #1000 check_ctrl();
+                lg   = !lg;
+                #1000 check_ctrl();
+                pd   = 1'b1;
+                #1000 check_ctrl();
+                lg   = !lg;
+                #1000 check_ctrl();
+                pd   = 1'b0;
+                #1000 check_ctrl();
+            end
         end
     endtask
 
@@ -146,6 +177,15 @@ module channel_tb;
         checks++;
         if (!close(outp, vcm, HELD_LIMIT) || !close(outn, vcm, HELD_LIMIT))
             fail($sformatf("%s: outp %g outn %g, expected both at vcm %g", where, outp, outn, vcm));
+    endtask
+
+    // The model's analog part has the main range only, so only its own ctrl
+    // is checked for the range.
+    task automatic check_range(input string where, input logic expected);
+        checks++;
+        if (channel.range_low !== expected || channel.range_low_b !== !expected)
+            fail($sformatf("%s: model range_low %b range_low_b %b, expected %b %b", where,
+                           channel.range_low, channel.range_low_b, expected, !expected));
     endtask
 
     task automatic check_code(input string where, input real light);
@@ -230,9 +270,11 @@ module channel_tb;
         apd          = 0.0;
         vcm          = VCM;
         channel_pd   = 1'b1;
+        channel_lg   = 1'b0;
         channel_trim = 5'b00000;
         #(100.0e-9 * PS);
         check_held("power-down at start");
+        check_range("power-down at start", 1'b0);
 
         // wake-up
         foreach (wake_codes[index])
@@ -254,11 +296,19 @@ module channel_tb;
         #(100.0e-9 * PS);
         check_code("light removed", 0.0);
 
-        // pd acts at once while running
+        // lg reaches the model's ctrl while running
+        channel_lg = 1'b1;
+        #(10.0e-9 * PS);
+        check_range("lg raised while running", 1'b1);
+
+        // pd acts at once while running, and drops the low range
         channel_pd = 1'b1;
         #(10.0e-9 * PS);
         check_held("power-down while running");
+        check_range("power-down with lg high", 1'b0);
+        channel_lg = 1'b0;
         wake(5'b11001);
+        check_range("awake with lg low", 1'b0);
 
         // pd toggled during the rdy delay
         wake_interrupted(5'b00110);

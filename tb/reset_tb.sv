@@ -5,14 +5,18 @@
 
 module reset_tb;
 
-    // Every logic input starts unknown and only pd is ever driven. The real
-    // inputs are sources that cannot be X, so they get their levels.
+    // Every logic input starts unknown and only pd is ever driven, so lg
+    // stays unknown throughout. The real inputs are sources that cannot be X,
+    // so they get their levels.
     logic       pd;
     logic       rdy;
+    logic       lg;
     logic [4:0] trim;
     logic       hold;
     logic       hold_b;
     logic       bias_en;
+    logic       range_low;
+    logic       range_low_b;
     logic [3:0] src_en_b;
     logic [3:0] snk_en;
 
@@ -22,28 +26,32 @@ module reset_tb;
     real outn;
 
     ctrl logic_alone (
-        .pd       (pd),
-        .rdy      (rdy),
-        .trim     (trim),
-        .hold     (hold),
-        .hold_b   (hold_b),
-        .bias_en  (bias_en),
-        .src_en_b (src_en_b),
-        .snk_en   (snk_en)
+        .pd          (pd),
+        .rdy         (rdy),
+        .lg          (lg),
+        .trim        (trim),
+        .hold        (hold),
+        .hold_b      (hold_b),
+        .bias_en     (bias_en),
+        .range_low   (range_low),
+        .range_low_b (range_low_b),
+        .src_en_b    (src_en_b),
+        .snk_en      (snk_en)
     );
 
     rumapdfront channel (
         .apd  (apd),
         .pd   (pd),
+        .lg   (lg),
         .trim (trim),
         .vcm  (vcm),
         .outp (outp),
         .outn (outn)
     );
 
-    function automatic integer unknown_bits(input logic [10:0] value);
+    function automatic integer unknown_bits(input logic [12:0] value);
         integer count = 0;
-        for (int index = 0; index < 11; index++)
+        for (int index = 0; index < 13; index++)
             if (value[index] !== 1'b0 && value[index] !== 1'b1)
                 count++;
         return count;
@@ -60,18 +68,21 @@ module reset_tb;
 
     initial begin
         #10000;
-        ctrl_before  = unknown_bits({hold, hold_b, bias_en, src_en_b, snk_en});
+        ctrl_before  = unknown_bits({hold, hold_b, bias_en, range_low, range_low_b,
+                                     src_en_b, snk_en});
         model_before = unknown_reals(outp, outn);
 
         pd = 1'b1;
         #100000;
-        ctrl_after  = unknown_bits({hold, hold_b, bias_en, src_en_b, snk_en});
+        ctrl_after  = unknown_bits({hold, hold_b, bias_en, range_low, range_low_b,
+                                    src_en_b, snk_en});
         model_after = unknown_reals(outp, outn);
 
-        $display("# before pd: %0d of 11 ctrl outputs unknown, %0d of 2 model outputs NaN",
+        $display("# before pd: %0d of 13 ctrl outputs unknown, %0d of 2 model outputs NaN",
                  ctrl_before, model_before);
-        $display("# after pd: hold %b hold_b %b bias_en %b src_en_b %b snk_en %b, outp %g outn %g",
-                 hold, hold_b, bias_en, src_en_b, snk_en, outp, outn);
+        $display({"# after pd: hold %b hold_b %b bias_en %b range_low %b range_low_b %b",
+                  " src_en_b %b snk_en %b, outp %g outn %g"},
+                 hold, hold_b, bias_en, range_low, range_low_b, src_en_b, snk_en, outp, outn);
         $display("unknown_before = %0d", ctrl_before + model_before);
         $display("unknown_ctrl = %0d", ctrl_after);
         $display("unknown_model = %0d", model_after);

@@ -5,7 +5,7 @@ package require Tcl 8.6
 package provide rumap_measure 1.0
 
 namespace eval ::measure {
-    namespace export results best_code tt_header check_alive
+    namespace export results best_code tt_header check_alive check_range
 }
 
 # ---- results ---------------------------------------------------------------
@@ -110,6 +110,28 @@ proc ::measure::check_alive {rdy vdd levels nominal tolerance} {
             error "$name is at [format %.4g $level],\
                 [format %.0f [expr {($ratio - 1.0)*100}]] % from nominal"
         }
+    }
+    return 1
+}
+
+# ---- gain range ------------------------------------------------------------
+# range_low as the control logic drives it must sit near the rail of the
+# range asked for, or a low-range run would measure the main range.
+proc ::measure::check_range {level vdd low} {
+    foreach value [list $level $vdd] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "bad range check: range_low $level, vdd $vdd"
+        }
+    }
+    if {$vdd <= 0 || ![string is boolean -strict $low]} {
+        error "bad range check: range_low $level, vdd $vdd, low $low"
+    }
+    set ratio [expr {$level/$vdd}]
+    if {$low && $ratio < 0.9} {
+        error "range_low is at [format %.3f $level] V at vdd [format %.3f $vdd] V in the low range"
+    }
+    if {!$low && $ratio > 0.1} {
+        error "range_low is at [format %.3f $level] V at vdd [format %.3f $vdd] V in the main range"
     }
     return 1
 }

@@ -56,7 +56,7 @@ echo \"result trim $code \$&vdiff\"
 # One ngspice process: the operating point, the ac sweep of benches/ac.sp,
 # two DC solves across R_Q, the swing sweep and codes +8 and -8 last,
 # because alterparam needs a reset.
-proc ::model::fit_deck {root corner header netlist} {
+proc ::model::fit_deck {root corner header netlist {extra ""}} {
     variable rq_sweep
     variable swing_end
     variable swing_step
@@ -80,16 +80,17 @@ let vdiff = v(outp) - v(outn)
 wrdata swing.dat vdiff
 
 [trim_solve 8][trim_solve -8]"
-    return [ngspice::dark_deck "model fit at $corner" $root $header $netlist $script]
+    return [ngspice::dark_deck "model fit at $corner" $root $header $netlist $script $extra]
 }
 
-# Runs the fit deck in $SIGNOFF_DIR/spice at this corner and returns a dict:
+# Runs the fit deck in $SIGNOFF_DIR/spice at this corner, in the main range
+# or with lg high in the low range, and returns a dict:
 # parameters (the model's, in the order of its defines), ac (the
 # transistors' response), bandwidth (theirs, Hz) and omega_q.
 # The band ends at the transistors' -3 dB frequency. The far pole of the
 # fit takes up the loop's excess phase, so the model's bandwidth lands within
 # 0.3 % of theirs and its step overshoot within 0.1 points at every corner.
-proc ::model::fit {root} {
+proc ::model::fit {root {range main}} {
     variable cpd
     variable midband
     variable fit_high
@@ -100,8 +101,9 @@ proc ::model::fit {root} {
     set corner  [ngspice::need SIGNOFF_CORNER]
     set vcm     [ngspice::need SIGNOFF_VCM]
     set folder  [file join [ngspice::need SIGNOFF_DIR] spice]
+    set extra   [dict get {main "" low ".param lg = 1"} $range]
 
-    set log [ngspice::run $folder [fit_deck $root $corner $header $netlist]]
+    set log [ngspice::run $folder [fit_deck $root $corner $header $netlist $extra]]
     set found [measure::results $log {dark trim}]
     lassign [lindex [dict get $found dark] 0] vout offset
     set codes [dict create]

@@ -26,12 +26,14 @@ xtb  apd outp outn pds vdd vcm 0 testbed"
 }
 
 # A deck of the dark channel at this corner's header and netlist, starting
-# from a .nodeset on the bias, with script as its control block
-proc ::ngspice::dark_deck {title root header netlist script} {
+# from a .nodeset on the bias, with script as its control block. Lines in
+# extra follow the testbed, so a .param there overrides the harness.
+proc ::ngspice::dark_deck {title root header netlist script {extra ""}} {
     return "$title
 $header
 .include $netlist
 [dark_channel $root]
+$extra
 .nodeset v(xtb.xdut.xcore.vbp)=\{vdd/2\} v(xtb.xdut.xcore.rdy)=\{vdd\}
 
 .control

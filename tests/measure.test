@@ -131,4 +131,30 @@ test alive-double {twice the nominal level fails} -body {
     measure::check_alive 1.2 1.2 {main 0.760 replica 0.380} 0.380 0.1
 } -returnCodes error -match glob -result {main is at 0.76,*}
 
+# ---- check_range -----------------------------------------------------------
+test range-known {each range reads its own rail} -body {
+    list [measure::check_range 1.19 1.2 1] [measure::check_range 0.004 1.08 0]
+} -result {1 1}
+
+test range-main-in-low {range_low low in a low-range run fails} -body {
+    measure::check_range 0.002 1.2 1
+} -returnCodes error -result {range_low is at 0.002 V at vdd 1.200 V in the low range}
+
+test range-low-in-main {range_low high in a main-range run fails} -body {
+    measure::check_range 1.318 1.32 0
+} -returnCodes error -result {range_low is at 1.318 V at vdd 1.320 V in the main range}
+
+test range-halfway {a level halfway between the rails fails in either range} -body {
+    list [catch {measure::check_range 0.6 1.2 1}] [catch {measure::check_range 0.6 1.2 0}]
+} -result {1 1}
+
+test range-garbled {a missing or garbled input fails} -body {
+    set messages {}
+    foreach arguments {{{} 1.2 1} {1.2 nan 1} {nan 1.2 0} {1.2 1.2 maybe}} {
+        catch {measure::check_range {*}$arguments} message
+        lappend messages [string match {bad range check*} $message]
+    }
+    set messages
+} -result {1 1 1 1}
+
 cleanupTests

@@ -41,7 +41,7 @@ $header
 .include $::netlist
 vdd vdd 0 {vdd}
 vbias bias 0 {vdd/2}
-x1 bias bias bias bias bias bias 0 vdd bias vdd 0 tia
+x1 bias bias bias bias bias bias 0 vdd 0 vdd bias vdd 0 tia
 .control
 op
 [join $lines \n]

@@ -10,7 +10,8 @@ E {}
 P 4 5 -120 -120 120 -120 120 120 -120 120 -120 -120 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
-B 5 -162.5 -2.5 -157.5 2.5 {name=bias_en dir=in}
+B 5 -162.5 -22.5 -157.5 -17.5 {name=bias_en dir=in}
+B 5 -162.5 17.5 -157.5 22.5 {name=range_low_b dir=in}
 B 5 157.5 -82.5 162.5 -77.5 {name=vbp dir=out}
 B 5 157.5 -42.5 162.5 -37.5 {name=vbc dir=out}
 B 5 157.5 -2.5 162.5 2.5 {name=vbtp dir=out}
@@ -20,8 +21,10 @@ L 4 0 -140 0 -120 {}
 T {vdd} 5 -115 0 0 0.15 0.15 {}
 L 4 0 140 0 120 {}
 T {vss} 5 103 0 0 0.15 0.15 {}
-L 4 -160 0 -120 0 {}
-T {bias_en} -115 -6 0 0 0.15 0.15 {}
+L 4 -160 -20 -120 -20 {}
+T {bias_en} -115 -26 0 0 0.15 0.15 {}
+L 4 -160 20 -120 20 {}
+T {range_low_b} -115 14 0 0 0.15 0.15 {}
 L 4 120 -80 160 -80 {}
 T {vbp} 115 -86 0 1 0.15 0.15 {}
 L 4 120 -40 160 -40 {}

@@ -91,27 +91,43 @@ pair alone, ended in SIGNOFF PASS (DRC, LVS, extraction, an area of
 
 ## Tools
 
-The project needs these tools, which come with the machine and the kit
-rather than from a package registry:
+The project needs the tools below. Most of them come with the machine's
+image, and the rest are Debian packages, installed as described under Use.
 
-| tool | use |
-|---|---|
-| `signoff` | the project's sign-off: runs every bench at every corner and judges each figure against the specification's limits |
-| ngspice 45 | all simulation, with the kit's OSDI models |
-| xschem | netlists the leaf schematics |
-| Magic 8.3 with the kit's device generators | draws the main and replica pair (`layout/tia_pair.tcl`) |
-| KLayout 0.30 and its Python module | adds the resistor marker layers to the pair's GDS, and draws its plot |
-| tclsh 8.6 with tcltest | generators, the trim command and its tests |
-| Icarus Verilog 13 | the real-number model, the only simulator it has been run in, and the logic bench, on the RTL and on the gate netlist of the control logic |
-| Yosys with read_slang, OpenROAD 26Q2 and OpenROAD-flow-scripts in `$FLOW_HOME` | synthesis of the control logic into kit cells, and its place and route |
-| gnuplot (`gnuplot-nox`) | `make plots`, `make corner_plots`, `make pulse_train` and `make dynamic_range` only, outside CI |
-| IHP SG13G2 kit in `$PDK_ROOT` | devices, models, standard cells |
+| tool | comes from | use |
+|---|---|---|
+| `signoff` | the machine's image | the project's sign-off: runs every bench at every corner and judges each figure against the specification's limits |
+| ngspice 45 | the machine's image | all simulation, with the kit's OSDI models |
+| xschem | the machine's image | netlists the leaf schematics |
+| Magic 8.3 | the machine's image, with the kit's device generators | draws the main and replica pair (`layout/tia_pair.tcl`) |
+| KLayout 0.30 and its Python module | the machine's image | adds the resistor marker layers to the pair's GDS, and draws its plot |
+| Icarus Verilog 13 | the machine's image | the real-number model, the only simulator it has been run in, and the logic bench, on the RTL and on the gate netlist of the control logic |
+| Yosys with read_slang, OpenROAD 26Q2 and OpenROAD-flow-scripts in `$FLOW_HOME` | the machine's image | synthesis of the control logic into kit cells, and its place and route |
+| IHP SG13G2 kit in `$PDK_ROOT` | the kit | devices, models, standard cells |
+| tclsh 8.6 with tcltest, and tcllib | Debian packages `tcl` and `tcllib` | generators, the trim command and its tests |
+| GNU make | Debian package `make` | every target |
+| patch and rsync | Debian packages `patch` and `rsync` | the planted faults, which run on patched copies of the project |
+| gnuplot | Debian package `gnuplot-nox` | `make plots`, `make corner_plots`, `make pulse_train` and `make dynamic_range` only, outside CI |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, which CI prints.
 
 ## Use
+
+The Debian packages are installed once, as root:
+
+```
+apt-get update
+apt-get install -y make tcl tcllib patch rsync gnuplot-nox
+```
+
+Every target runs from the project's root. Before it builds anything, make
+looks up the tools that its goals need, and a missing one stops it at once
+with the tool's name and where it comes from. xschem, Magic, KLayout, Yosys
+and OpenROAD write their output to logs in `build/logs/`. Each step prints
+one line with the file that it wrote and its log, or on a failure the tail
+of the log.
 
 `make` builds the netlists from the schematics and from the control
 logic's RTL, which the flow's own synthesis maps onto the kit's cells, and
@@ -122,26 +138,32 @@ it after installing what it needs. On a clean clone with an empty HOME,
 `.ci/run` took 935 s (16 minutes) on the 8 cores of this machine on
 2026-12-25.
 
-`make layout` draws the pair into `build/gds/tia_pair.gds`. `make sweeps`
-runs the own sweeps outside CI (`rq_sweep` and `cf_sweep` at tt and
-ss_hot, `linear` at the five corners) with the extracted pair and records
-their output in `doc/runs/`. `make crossings` runs each block's shortest
-bench at the six crossings of the supply, temperature and process ranges
-(`benches/crossings.toml`) and records them there too. `make plots` draws
-the ac, step and wake-up curves at the five corners, the input noise density
-at tt and ss_hot, and the drawn pair into `doc/plots/`. `make corner_plots`
-runs the key figures at the five corners once with the extracted pair and
-once with the schematic pair (`benches/schematic.toml`), records them in
-`doc/runs/corners_*.txt` and plots them against corner. Both take
-`PLOT_RUNS=folder` for their simulation folders (default `build/plots`).
+The targets below run outside CI. Every record in `doc/runs/` is named
+after the target that writes it, followed by its corner, and each record
+of one corner is a target of its own (for example `make rq_sweep_ss_cold`).
+All of them take `PLOT_RUNS=folder` for their simulation folders (default
+`build/plots`), and `make -j2` runs two records side by side.
 
-`make pulse_train` and `make dynamic_range` run the model's long records at
-tt and ss_cold, the corner of least bandwidth. Each fits the model at its
-corner, runs 10,000 seeded APD pulses of 1 to 100 uA at 1 MHz, or pulses of
-0.1 uA to 5 mA, and simulates a few of the same pulses on the transistors
-for comparison. The records go to `doc/runs/` and the plots to `doc/plots/`,
-and the simulation folders to `PLOT_RUNS/records`. `make -j2` runs the two
-corners side by side, in about 4 minutes.
+| target | runs | writes |
+|---|---|---|
+| `make netlists` | xschem on the leaf schematics, and synthesis of the control logic | `build/cells/*.spice` |
+| `make layout` | Magic on `layout/tia_pair.tcl` | `build/gds/tia_pair.gds` |
+| `make sweeps` | `rq_sweep` and `cf_sweep` at tt, ss_hot and ss_cold, and `linear` at the five corners, with the extracted pair | `doc/runs/rq_sweep_*.txt`, `doc/runs/cf_sweep_*.txt`, `doc/runs/linear_*.txt` |
+| `make crossings` | each block's shortest bench at the six crossings of the supply, temperature and process ranges (`benches/crossings.toml`) | `doc/runs/crossings_*.txt` |
+| `make plots` | the ac, step and wake-up curves at the five corners, the input noise density at tt and ss_hot, and the drawn pair | `doc/plots/transimpedance.png`, `step.png`, `wake.png`, `noise.png` and `tia_pair.png` |
+| `make corner_plots` | the key figures at the five corners, once with the extracted pair and once with the schematic pair (`benches/schematic.toml`) | `doc/runs/corners_extracted.txt`, `doc/runs/corners_schematic.txt`, `doc/plots/corners.png` |
+| `make pulse_train` | the model's pulse train at tt and ss_cold | `doc/runs/pulse_train_*.txt`, `doc/plots/pulse_train.png` |
+| `make dynamic_range` | the model's dynamic range at tt and ss_cold | `doc/runs/dynamic_range_*.txt`, `doc/plots/dynamic_range.png` |
+| `make wake_slow_vbtn` | `wake` at tt on the schematic pair, in a copy of the project in `build/faults/` with `tests/faults/slow_vbtn.patch` applied | `doc/runs/wake_slow_vbtn_tt.txt` |
+
+`make pulse_train` and `make dynamic_range` run at tt and at ss_cold, the
+corner of least bandwidth. Each fits the model at its corner, runs 10,000
+seeded APD pulses of 1 to 100 uA at 1 MHz, or pulses of 0.1 uA to 5 mA, and
+simulates a few of the same pulses on the transistors for comparison.
+`make -j2` runs the two corners side by side, in about 4 minutes.
+
+`make wake_slow_vbtn` hangs 3 Mohm in series with 1 nF on vbtn, and the row
+wakeup must miss. The target stops with an error when the row is met.
 
 ## Contents
 
