@@ -22,18 +22,19 @@ generator biases both amplifiers from an rppd resistor of the same material
 as the feedback resistor, which holds gm Rf and so Q over process and
 temperature.
 
-The macro is built on IHP SG13G2 with sg13_lv devices only and runs from
-1.08 to 1.32 V over -20 to 85 C.
+A static input ``lg`` selects a low range 12 dB below the main one (about
+56 dBohm) for strong returns. The macro is built on IHP SG13G2 with sg13_lv
+devices only and runs from 1.08 to 1.32 V over -20 to 85 C.
 
 The block diagram shows the four blocks and the control logic.
 
 ::
 
-                trim[4:0]    pd
-                    |         |
-                +---v---------v---+   hold, hold_b, bias_en,
-                |  ctrl (logic)   |   src_en_b[3:0], snk_en[3:0]
-                +---^-------------+----------------------------+
+                trim[4:0]    pd   lg
+                    |         |    |
+                +---v---------v----v--+   hold, hold_b, bias_en, range_low,
+                |  ctrl (logic)       |   range_low_b, src_en_b[3:0], snk_en[3:0]
+                +---^-----------------+------------------------+
                     | rdy                                       |
           +---------+----------+  vbp, vbc      vbtp, vbtn      |
      vdd  |  cgm_bias          |------------+------------+      |
@@ -69,6 +70,10 @@ The macro has the ports below.
    * - pd
      - logic input
      - power-down when high
+   * - lg
+     - logic input, static
+     - low range when high, 12 dB below the main range; may change while
+       awake between frames
    * - trim[4:0]
      - logic input, static
      - trim[4] is the sign (low raises vdiff), trim[3:0] the magnitude
@@ -118,7 +123,7 @@ while the bias starts. An input clamp, a PMOS of 200 um from the summing node
 to vss with its gate at 6/9 of vcm, opens about 0.2 V above vcm and takes a
 large APD current in power-down. After pd falls the generator starts, raises
 rdy once its currents are valid, and the control logic releases the hold.
-The output is within 2 mV of its final value at most 0.30 us after the
+The output is within 2 mV of its final value at most 0.45 us after the
 release edge (section 4.5).
 
 3.3 Baseline trim
@@ -144,6 +149,29 @@ the five corners, and the output returns to within 2 mV of its baseline 8 to
 12 ns after the pulse (``overload``). In power-down only the input clamp
 works, and 5 mA lifts the summing node above vdd at the slow corners
 (section 6.5).
+
+3.5 Gain range
+--------------
+
+With ``lg`` high the macro runs in its low range, 12 dB below the main
+range, for strong returns. Both amplifiers switch alike, so the replica
+still matches the main amplifier. In each tia a 100 um NMOS switch on the
+summing node connects Rlow (rppd, 1.2 kohm) and Clow (0.46 pF) in parallel
+with Rf and Cf, which gives Rf_low of about 0.9 kohm and Cf_low of about
+0.8 pF. Three Rlow units switched from the summing node to vss put R_S_low
+at 3 Rf_low, so the output keeps its DC level. Six more load units are
+switched in: two carry the current of R_S_low, so the input units keep
+their current, and four raise the stack's bias, so gm rises less with the
+signal current. The generator lifts vbc in the low range by a resistor in
+series with R_C, which keeps the input units saturated at the larger
+current. The trim DAC's unit current rises four times with the range, so
+a code still moves vdiff by about 1 mV.
+
+The control logic selects the low range only while the hold is open
+(range_low = lg and not hold). In power-down and during wake-up the
+channel is in the main range whatever ``lg`` is, and it enters the low
+range when the hold opens. A change of ``lg`` while awake settles within
+a few ns (section 4.9).
 
 4 Characteristics
 =================
@@ -193,9 +221,10 @@ In that run the main and replica pair is drawn and extracted (capacitance
 only) in every bench that holds it, the generator and the trim DAC are
 schematics with junction areas and estimated wire loads, and the control
 logic is the netlist of kit cells that synthesis of its RTL gives
-(section 8.2). Two rows
-differ and say so: the headroom row reads the tia schematic for its
-operating point, and the start-up row simulates the generator alone. The
+(section 8.2). Three rows
+differ and say so: the headroom rows of both ranges read the tia schematic
+for their operating point, and the start-up row simulates the generator
+alone. The
 sign-off table labels every row "met on the schematic", because blocks other
 than the pair stay schematics.
 
@@ -220,50 +249,50 @@ ends are given.
      - dBohm
      - met
    * - -3 dB bandwidth, on-chip R_Q
-     - 142.1
-     - 113.2 (ss_cold)
+     - 131.8
+     - 105.6 (ss_cold)
      - 100 min
      - MHz
      - met
    * - Step overshoot, 10 uA
-     - 2.10
-     - 2.61 (ff_hot)
+     - 2.84
+     - 3.30 (ff_hot)
      - 5 max
      - %
      - met
    * - Phase margin, main loop
-     - 75.9
-     - 74.5 (ff_cold)
+     - 75.6
+     - 74.3 (ff_cold)
      - 60 min
      - deg
      - met
    * - Phase margin, replica loop
-     - 75.9
+     - 75.8
      - 74.9 (ff_cold)
      - 60 min
      - deg
      - met
    * - Phase margin shift, R_Q bypassed
-     - 0.59
-     - 0.66 (ff_cold)
+     - 0.49
+     - 0.55 (ff_cold)
      - 3 max
      - deg
      - met
    * - Offset after trim, 12 samples
-     - 0.43
-     - 0.70 (ff_hot, sample 3)
+     - 0.48
+     - 0.57 (ff_cold, sample 6)
      - 1.5 max
      - mV
      - met
    * - Untrimmed offset sigma, 12 samples at tt
-     - 1.60
+     - 0.79
      -
      - 4 max
      - mV
      - met (stretch)
    * - Wake-up from PD release to 2 mV
-     - 0.21
-     - 0.30 (ss_hot)
+     - 0.28
+     - 0.45 (ss_hot)
      - 1 max
      - us
      - met
@@ -280,14 +309,14 @@ ends are given.
      - mW
      - met
    * - Power-down supply current
-     - 0.005
-     - 0.20 (ff_hot)
+     - 0.006
+     - 0.23 (ff_hot)
      - 2 max at ff_hot
      - uA
      - met
    * - Input noise current, 1 kHz to 100 MHz
-     - 57.9
-     - 66.2 (ss_hot)
+     - 59.4
+     - 68.2 (ss_hot)
      - 80 max at tt
      - nA rms
      - met (stretch)
@@ -298,8 +327,8 @@ ends are given.
      - dBohm
      - met
    * - Least Vds - Vdsat, input and cascode units (tia schematic)
-     - 57.6
-     - 40.2 (ss_hot)
+     - 58.9
+     - 41.7 (ss_hot)
      - 30 min
      - mV
      - met (own row)
@@ -310,20 +339,20 @@ ends are given.
      - mV
      - met (own row)
    * - Power-down, 1 mA: vdd less the peak of sum
-     - 226
-     - 75 (ss_cold)
+     - 227
+     - 76 (ss_cold)
      - 0 min
      - mV
      - met (own row)
    * - Power-down, 5 mA: vdd less the peak of sum
-     - 39
-     - -97 (ss_cold)
+     - 41
+     - -96 (ss_cold)
      - 0 min
      - mV
      - not met (own row), pending
    * - Awake, 5 mA: vdd less the peak of sum
-     - 335
-     - 40 (ss_cold)
+     - 322
+     - 36 (ss_cold)
      - 0 min
      - mV
      - met (own row)
@@ -338,11 +367,12 @@ The key figures were run once more at the five corners with each netlist
 source of the pair, the extracted pair of the sign-off configuration and
 the schematic pair, which carries no wiring (``make corner_plots`` on
 2026-12-25, recorded in ``doc/runs/corners_extracted.txt`` and
-``doc/runs/corners_schematic.txt``). The wiring of the drawn pair costs 3
-to 5 MHz of bandwidth and 2.5 to 2.7 deg of phase margin at every corner,
-and it raises the overshoot from 0.9 to 1.5 % to 2.0 to 2.6 %.
-Transimpedance and power do not move, and the input noise rises by 0.7 to
-1.7 nA.
+``doc/runs/corners_schematic.txt``). Both run the main range with the low
+range's devices in place. The wiring of the drawn pair costs 8.5 to
+13.4 MHz of bandwidth and about 2 deg of phase margin at every corner,
+and it raises the overshoot from 1.8 to 2.4 % to 2.7 to 3.3 %.
+Transimpedance and power do not move, and the input noise rises by 1.0 to
+2.3 nA.
 
 .. figure:: plots/corners.png
 
@@ -375,7 +405,11 @@ once at code -15, and measures the time from the release edge until vdiff
 stays within 2 mV of the level that the same circuit solves to awake.
 While the hold is closed, vdiff shows the hold's offset with 10 uA on
 ``apd``, up to 11 mV at ss_cold. The hold's release kicks vdiff by up to
-50 mV (ss_cold, code -15), and the kick settles within about 0.1 us.
+43 mV (ss_cold, code -15), and the kick settles within about 0.1 us. At
+ss_hot the hold opens last, near 0.27 us, and vdiff reaches its band at
+0.45 us (code +15), against 0.30 us before the low range was added. The
+share of each of its parts (the DAC's extra units on vbtp and vbtn, the
+load units on the bias gates) in that delay was not measured apart.
 
 .. figure:: plots/wake.png
 
@@ -401,7 +435,9 @@ towards the band edge.
 The linear range is taken from a DC sweep of the APD current at code 0
 (``make linear`` on 2026-12-25, extracted pair, ``doc/runs/linear_*.txt``).
 The table gives the current at which the incremental transimpedance has
-fallen by 1 dB, and the level of outp there. The least is 106 uA, at ff_hot.
+moved by 1 dB either way, and the level of outp there. In the main range
+it falls first, and the least is 106 uA, at ff_hot. The low range's
+figures are in section 4.9.
 
 .. list-table::
    :header-rows: 1
@@ -438,53 +474,182 @@ fallen by 1 dB, and the level of outp there. The least is 106 uA, at ff_hot.
 The Cf sweep (``make cf_sweep`` on 2026-12-25, extracted pair) shows how
 much margin the bandwidth has against added feedback capacitance. The table
 lists the bandwidth and fitted Q for capacitance added in parallel with Cf.
+At ss_cold, the corner of the least bandwidth, about 40 fF more across Rf
+would take the main range below 100 MHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 14 14 14 14 14 14
 
    * - Added Cf (fF)
-     - Bandwidth tt (MHz)
+     - BW tt (MHz)
      - Q tt
-     - Bandwidth ss_hot (MHz)
+     - BW ss_hot (MHz)
      - Q ss_hot
+     - BW ss_cold (MHz)
+     - Q ss_cold
    * - 0
-     - 142.1
-     - 0.64
-     - 114.9
-     - 0.64
-   * - 50
-     - 129.3
-     - 0.61
+     - 131.8
+     - 0.66
+     - 107.1
+     - 0.66
      - 105.6
-     - 0.60
+     - 0.66
+   * - 50
+     - 121.2
+     - 0.63
+     - 99.3
+     - 0.63
+     - 98.3
+     - 0.63
    * - 100
-     - 117.9
-     - 0.58
-     - 97.2
-     - 0.58
+     - 111.6
+     - 0.60
+     - 92.2
+     - 0.60
+     - 91.7
+     - 0.61
    * - 150
-     - 107.9
-     - 0.55
-     - 89.8
-     - 0.55
+     - 103.0
+     - 0.57
+     - 85.7
+     - 0.58
+     - 85.6
+     - 0.59
    * - 200
-     - 99.1
-     - 0.52
-     - 83.1
+     - 95.2
+     - 0.55
+     - 79.9
+     - 0.55
+     - 80.1
+     - 0.57
+
+4.9 Low range
+-------------
+
+The low range's characteristics come from the same whole run as section
+4.2, with lg high and the extracted pair. Its rows are the project's own.
+gm Rf_low is read from the tia schematic's operating point by the
+``headroom`` bench, since the extracted pair renumbers its devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 15 8 17
+
+   * - Parameter, lg high
+     - tt
+     - Worst (corner)
+     - Limit (own)
+     - Unit
+     - Status
+   * - Midband transimpedance
+     - 56.23
+     - 55.61 (ff_cold), 56.73 (ss_hot)
+     - 54.5 to 57.5
+     - dBohm
+     - met
+   * - -3 dB bandwidth, on-chip R_Q
+     - 199.0
+     - 160.1 (ss_cold)
+     - 100 min
+     - MHz
+     - met
+   * - Step overshoot, 40 uA
      - 0.53
+     - 0.75 (ss_cold)
+     - 5 max
+     - %
+     - met
+   * - Phase margin, main loop
+     - 83.6
+     - 82.1 (ff_cold)
+     - 60 min
+     - deg
+     - met
+   * - Phase margin, replica loop
+     - 83.6
+     - 82.2 (ff_cold)
+     - 60 min
+     - deg
+     - met
+   * - Phase margin shift, R_Q bypassed
+     - 0.75
+     - 0.87 (ff_cold)
+     - 3 max
+     - deg
+     - met
+   * - R_Q pole over the real part of the fitted pair
+     - 35.7
+     - 29.6 (ff_cold)
+     - 10 min
+     -
+     - met
+   * - Input current for 1 dB deviation of the incremental Zt, either way
+     - 521
+     - 137 (ss_cold), 430 (ff_hot)
+     - 300 min
+     - uA
+     - not met at ss_cold, pending
+   * - Offset after trim, 12 samples, own code per range
+     - 0.47
+     - 0.69 (ff_hot, sample 1)
+     - 1.5 max
+     - mV
+     - met
+   * - Change of lg while awake, to 2 mV
+     - 0.006
+     - 0.008 (ss_cold)
+     - 1 max
+     - us
+     - met
+   * - Least Vds - Vdsat, input and cascode units (tia schematic)
+     - 89.8
+     - 56.5 (ff_hot)
+     - 30 min
+     - mV
+     - met
+   * - gm Rf_low (tia schematic)
+     - 5.20
+     - 4.35 (ss_cold) to 5.80 (ff_cold)
+     -
+     -
+     -
+   * - Active power, no light, code 0
+     - 1.80
+     -
+     - 7.2 max at tt
+     - mW
+     - met
+   * - Input noise current, 1 kHz to 100 MHz
+     - 134.7
+     - 154.3 (ss_hot)
+     - 160 max
+     - nA rms
+     - met (stretch)
+
+The linear range at ss_cold is short of its row. There the constant-gm
+generator gives each input unit about 25 uA, in moderate inversion, and
+the stack's gm rises with the signal current, which lifts the incremental
+transimpedance (design failures, section 1.18). At the other corners the
+deviation stays within 1 dB beyond 429 uA.
 
 5 Layout
 ========
 
 The main and replica pair (``tia_pair``) is drawn by ``layout/tia_pair.tcl``
-in Magic from the kit's device generators. It measures 137.5 um by
-158.9 um (21,850 um2). The input, cascode and load units of both amplifiers
+in Magic from the kit's device generators. It measures 121.1 um by
+198.3 um (24,017 um2). The input, cascode and load units of both amplifiers
 form three common-centroid arrays (ABBA in two rows, with dummies at the
 ends), the replica is the mirror image of the main amplifier, and a guard
-ring surrounds the input array. The extracted wiring adds 141 fF to each
-summing node and 152 fF to each output, equal between main and replica
-within 0.4 %. The generator, the trim DAC and the logic are not drawn.
+ring surrounds the input array. The low range's switch, Rlow and Clow sit
+beside the summing node and its feedback capacitor, and its load units
+beside the output's hold switch, mirrored between main and replica like
+the other switches. The extracted wiring adds 162 fF to each summing node,
+162 fF to each output and 14 fF to each feedback node, equal between main
+and replica within 0.3 %. The low range's switch on the summing node
+couples 18 fF of its own stripes to its far node, which sits on Clow, so
+the main range sees about 18 fF more across Rf. The generator, the trim
+DAC and the logic are not drawn.
 
 The pair's own sign-off (``signoff run signoff/tia_pair.toml``, 2026-12-25)
 ended in SIGNOFF PASS, and the layout rows of the macro's run of section
@@ -510,7 +675,7 @@ ended in SIGNOFF PASS, and the layout rows of the macro's run of section
      -
      - met
    * - Area of the drawn pair
-     - 21,850
+     - 24,017
      - 26,200 max (own)
      - um2
      - met
@@ -547,10 +712,9 @@ flows into ``apd`` and drives vdiff negative.
 Any resistance between the APD and the pin (package, bond wire, an ESD
 resistor) adds to R_Q and moves its pole towards the closed-loop pair.
 The largest external series resistance for which the bandwidth row still
-holds comes from ``rq_sweep`` with the extracted pair (``make rq_sweep`` on
-2026-12-25 at tt and ss_hot, and the same bench by ``signoff sim`` at
-ss_cold on the same date, ``doc/runs/rq_sweep_*.txt``). The table lists the
-bandwidth at each added resistance.
+holds comes from ``rq_sweep`` with the extracted pair (``make rq_sweep``
+on 2026-12-25 at tt, ss_hot and ss_cold, ``doc/runs/rq_sweep_*.txt``). The
+table lists the bandwidth of the main range at each added resistance.
 
 .. list-table::
    :header-rows: 1
@@ -561,52 +725,100 @@ bandwidth at each added resistance.
      - Bandwidth ss_hot (MHz)
      - Bandwidth ss_cold (MHz)
    * - 0
-     - 142.1
-     - 114.9
-     - 113.2
+     - 131.8
+     - 107.1
+     - 105.6
    * - 100
-     - 136.5
-     - 111.3
-     - 109.9
+     - 127.5
+     - 104.3
+     - 102.9
    * - 200
-     - 130.9
-     - 107.7
-     - 106.5
+     - 122.9
+     - 101.3
+     - 100.1
    * - 400
-     - 119.8
-     - 100.4
-     - 99.6
+     - 113.7
+     - 95.3
+     - 94.4
    * - 800
-     - 99.9
-     - 86.7
-     - 86.6
+     - 96.7
+     - 83.6
+     - 83.4
    * - largest for 100 MHz
-     - 799
-     - 411
-     - 388
+     - 723
+     - 243
+     - 205
 
-The bandwidth row therefore holds with up to 388 ohm in series with the
-APD, set by ss_cold, the corner of the least bandwidth. The overshoot falls
-as the resistance grows, so the pulse response stays damped.
+The bandwidth row therefore holds with up to 205 ohm in series with the
+APD, set by ss_cold, the corner of the least bandwidth. It was 388 ohm
+before the low range's switches loaded the summing node and the output.
+The overshoot falls as the resistance grows, so the pulse response stays
+damped. The low range, with at least 160 MHz, allows more.
 
 6.2 Common-mode source
 ----------------------
 
 ``vcm`` should be driven at about vdd/2 from a source of 1 kohm or less, in
 active mode as well as in power-down, because the input clamp takes its gate
-from it. The clamp divider and the clamp's leakage draw up to 12 uA from
-``vcm`` awake and 24 uA in power-down (``supply`` at ff_hot, extracted
-pair), and the hold gates draw up to 146 uA during wake-up (``wake`` at
-ff_hot). The synthesized logic drives hold from an inv_1 (section 8.2),
-and the earlier logic netlist, with buf_4 and inv_4 hold drivers, drew
-69 uA there. A ``vcm`` made from vdd on the chip adds this current
-to the supply.
+from it. The clamp's divider and the leakage of the held nodes draw up to
+12 uA from ``vcm`` awake and 24 uA in power-down at ff_hot, and 4.8 to
+9.8 uA in power-down at the other corners (``supply``, whose stretch row
+``vcm_current_powerdown`` holds it to the 2 uA of the vdd budget and is
+missed at every corner). Per amplifier at ff_hot in power-down, 3.9 uA
+flows in the divider, 3.7 uA through the hold gate of the summing node
+into the input clamp's leakage, and 2.4 uA through the hold gate of the
+output into the stack's leakage. The hold gates draw up to 152 uA during
+wake-up (``wake`` at ff_hot). A ``vcm`` made from vdd on the chip adds
+these currents to the supply.
 
-6.3 Output load
----------------
+6.3 Output load and common mode
+-------------------------------
 
 Each output may be loaded with up to 150 fF, the discriminator input for
-which the characteristics hold.
+which the characteristics hold. Awake, both outputs sit at the level that
+the level shift sets, (1 + Rf/R_S) V_GS, which does not follow ``vcm``.
+In power-down they are held at ``vcm``. At the release of the hold both
+outputs therefore step together from ``vcm`` to their awake level, while
+vdiff stays within the wake-up figures of section 4.5. The table gives the
+awake level of outp (``headroom``, tia schematic, code 0) against the
+corner's ``vcm`` of vdd/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Corner
+     - vcm (V)
+     - outp, main range (V)
+     - outp, low range (V)
+     - Step at release, main (mV)
+   * - tt
+     - 0.60
+     - 0.503
+     - 0.540
+     - -97
+   * - ss_hot
+     - 0.54
+     - 0.524
+     - 0.566
+     - -16
+   * - ss_cold
+     - 0.54
+     - 0.556
+     - 0.578
+     - +16
+   * - ff_cold
+     - 0.66
+     - 0.476
+     - 0.511
+     - -184
+   * - ff_hot
+     - 0.66
+     - 0.457
+     - 0.515
+     - -203
+
+A discriminator that follows must accept this common-mode step.
 
 6.4 Trim at test
 ----------------
@@ -621,16 +833,23 @@ supply (1.2 V), with no light on the APD. The procedure is:
 
 The ``trim`` bench finds the code in the same way, from DC solves at tt.
 The code is then held at every supply and temperature. Over 12 mismatch
-samples the code chosen at tt leaves at most 0.70 mV at any corner
+samples the code chosen at tt leaves at most 0.57 mV at any corner
 (section 4.2). In use, the output must not be read until 1 us after pd
 falls.
+
+Each range has its own code, because the low range switches in load units
+and DAC units of its own, whose mismatch differs. The procedure above is
+run once with ``lg`` low and once with ``lg`` high, and the chip applies
+the code of the range it selects. The ``trim_low`` bench does the same in
+the low range, where the chosen code leaves at most 0.69 mV at any corner
+(section 4.9).
 
 6.5 Large APD currents
 ----------------------
 
 Awake, the summing node stays below vdd with 5 mA pulses (section 3.4). In
 power-down, 1 mA keeps the summing node below vdd at every corner, but 5 mA
-lifts it 97 mV above vdd at ss_cold and 73 mV at ss_hot (``pd_hold``). APD
+lifts it 96 mV above vdd at ss_cold and 72 mV at ss_hot (``pd_hold``). APD
 currents above 1 mA should therefore be avoided while pd is high.
 
 7 Real-number model
@@ -643,7 +862,10 @@ currents above 1 mA should therefore be avoided while pd is high.
 for the chip's own simulations. It was run in Icarus Verilog 13
 (``iverilog -g2012``) only. Its ports are those of section 2, with ``apd``
 and ``vcm`` as real inputs in A and V and ``outp`` and ``outn`` as real
-outputs in V. The APD current reaches the summing node through the R_Q
+outputs in V. The port ``lg`` reaches the model's copy of the control
+logic, but the model's analog part covers the main range only: with
+``lg`` high it still gives the main range's response. An unknown ``lg``
+makes both outputs NaN. The APD current reaches the summing node through the R_Q
 pole, passes the loop's far pole, and the closed-loop pair turns it into
 the main output:
 
@@ -709,85 +931,85 @@ model simulated in Icarus).
      - BW error (%)
      - R_Q pole ratio
    * - tt
-     - 158.6
-     - 0.650
-     - 798
+     - 140.7
+     - 0.673
+     - 854
      - 68.05
      - 19.98
      - 0.467
      - 0.973
      - 0.503
-     - 142.1 / 142.0
-     - 0.04
-     - 65.3
+     - 131.8 / 131.8
+     - 0.06
+     - 76.1
    * - ss_hot
-     - 129.6
-     - 0.645
-     - 634
+     - 115.5
+     - 0.667
+     - 668
      - 68.77
      - 21.06
      - 0.479
      - 0.957
-     - 0.525
-     - 114.9 / 114.9
-     - 0.00
-     - 75.2
+     - 0.524
+     - 107.1 / 107.0
+     - 0.05
+     - 87.3
    * - ss_cold
-     - 122.3
-     - 0.662
-     - 899
+     - 109.9
+     - 0.684
+     - 918
      - 68.66
      - 21.49
      - 0.530
      - 0.924
      - 0.556
-     - 113.2 / 113.0
-     - 0.18
-     - 80.2
+     - 105.6 / 105.4
+     - 0.19
+     - 92.2
    * - ff_cold
-     - 190.2
-     - 0.665
-     - 1019
+     - 169.1
+     - 0.685
+     - 1085
      - 67.22
      - 18.92
      - 0.445
      - 0.983
      - 0.476
-     - 175.1 / 175.1
-     - 0.04
-     - 58.8
+     - 161.9 / 161.7
+     - 0.13
+     - 68.2
    * - ff_hot
-     - 182.0
-     - 0.667
-     - 974
+     - 162.2
+     - 0.686
+     - 1031
      - 67.28
      - 18.43
      - 0.399
-     - 1.017
+     - 1.018
      - 0.457
-     - 168.1 / 167.9
-     - 0.11
-     - 63.3
+     - 155.5 / 155.4
+     - 0.10
+     - 73.1
 
 Every corner meets the specification's limits of at most 10 % bandwidth
 error and an R_Q pole at least ten times the real part of the pair. The
 planted fault of R_Q drawn 1 um wide instead of 10 um (about 200 ohm) drops
-the pole ratio to 6.9 at tt (``model`` on a patched copy) and fails the
-row in the fault run, while the transistors' bandwidth still meets its own
-row.
+the pole ratio to 7.1 to 9.5 over the corners in the fault run and fails
+the row, while the transistors' bandwidth still meets its own row.
 
 The bench also checks the model against itself and the transistors. Its
 simulated response stays within 3.3 % (complex) of its own fitted transfer
 function up to 1 GHz (limit 5 %), its midband gain within 0.06 % of the
 transistors' (limit 2 %, with the same sign), and its held and dark output
-levels match. The model's 10 uA step overshoots by 2.00 to 2.63 % over the
-five corners, against 1.99 to 2.61 % for the transistors' ``step`` bench in
-the same run, each within 0.07 points at its corner.
+levels match. The model's 10 uA step overshoots by 2.74 to 3.36 % over the
+five corners, against 2.70 to 3.30 % for the transistors' ``step`` bench in
+the same run, each within 0.1 points at its corner. The model covers the
+main range only.
 
 7.3 Long records
 ----------------
 
-Two records are too long for CI and are make targets (``make
+Two records are too long for CI and are make targets, in the main range only (``make
 pulse_train``, ``make dynamic_range``, recorded in ``doc/runs/``). Each
 fits the model at its corner with the ``model`` bench's code and then runs
 it, at tt and at ss_cold. A few pulses of each are also simulated on the
@@ -797,9 +1019,9 @@ compared with the model within 2 %.
 The pulse train holds 10,000 APD pulses of 20 ns at 1 MHz, with amplitudes
 drawn log-uniform from 1 to 100 uA from a fixed seed. Over the train the
 baseline ahead of each pulse stays exactly put, and the pulse height per
-amplitude stays within 0.42 % of Zt at tt and 0.33 % at ss_cold, where the
+amplitude stays within 0.43 % of Zt at tt and 0.34 % at ss_cold, where the
 largest pulses approach the swing limit. The first three pulses agree with
-the transistors within 0.33 % at tt and 0.65 % at ss_cold. Neither record
+the transistors within 0.31 % at tt and 0.64 % at ss_cold. Neither record
 has a failure.
 
 The dynamic range runs 24 pulse amplitudes from 0.1 uA to 5 mA. The model's
@@ -815,22 +1037,22 @@ amplitudes with the transistors.
      - tt, model / transistors (mV)
      - ss_cold, model / transistors (mV)
    * - 0.1 uA
-     - 0.2525 / 0.2523
-     - 0.2709 / 0.2703
+     - 0.2526 / 0.2522
+     - 0.2709 / 0.2702
    * - 10 uA
-     - 25.25 / 25.27
-     - 27.08 / 27.10
+     - 25.25 / 25.25
+     - 27.08 / 27.09
    * - 100 uA
      - 251.5 / 254.4
-     - 270.1 / 275.7
+     - 270.0 / 275.8
    * - 1 mA
-     - 466.6 / 465.5
-     - 530.3 / 529.1
+     - 466.6 / 466.0
+     - 530.3 / 529.9
    * - 5 mA
-     - 466.6 / 473.9
-     - 530.3 / 534.2
+     - 466.6 / 474.5
+     - 530.3 / 535.0
 
-At 100 uA and ss_cold the model is 2.06 % low, which misses the record's
+At 100 uA and ss_cold the model is 2.10 % low, which misses the record's
 2 % bound, and the record lists it as its one failure. Near the swing limit
 the transistors' gain rises by about 1.8 % before it compresses, and the
 model's limiter only compresses.
@@ -874,6 +1096,13 @@ hold and at code 0.
    * - hold_b
      - not hold
      - the hold gates and R_S switches of both tia
+   * - range_low
+     - hold_b and lg
+     - the low range's switches of both tia and of the trim DAC
+   * - range_low_b
+     - not range_low
+     - the switches of the low range's load units, R_C_low in the
+       generator and the DAC's source copies
    * - src_en_b[i]
      - not (hold_b and not trim[4] and trim[i]), low active
      - the PMOS sources of the trim DAC (codes above 0)
@@ -888,7 +1117,7 @@ hold and at code 0.
 synthesis script for the ihp-sg13g2 platform and writes the result as a
 SPICE subcircuit of the kit's standard cells (``tcl/cells.tcl``). Every
 transistor bench of the macro simulates this netlist, so the channel runs
-the logic that the flow places. Synthesis gives 17 cells. The flow
+the logic that the flow places. Synthesis gives 19 cells. The flow
 adds port buffers and a buf_8 on hold when it places the block, so the
 simulated hold edges are slower than the placed ones and the wake-up
 figures of section 4.5 err on the slow side.
@@ -898,22 +1127,23 @@ figures of section 4.5 err on the slow side.
 
 The ``logic`` bench runs two testbenches in Icarus, each once on the RTL and
 once on the synthesized gate netlist with the kit's cell models. The
-self-checking testbench drives every code in both signs with pd and rdy in
-all four states, changes codes while the channel runs, raises pd again
-within the rdy delay, and checks the
-enables against its own decode. Around the model of section 7 it checks
+self-checking testbench drives every code in both signs with pd, rdy and
+lg in all eight states, changes codes and toggles pd, rdy and lg under a
+code in both ranges, raises pd again within the rdy delay, and checks the
+enables and range_low against its own decode. Around the model of section 7 it checks
 that each code moves vdiff by the code times the trim step with the right
 sign, that both outputs sit at ``vcm`` while held, and that they return
 after the wake-up delay. The reset test starts every input and state
-unknown, asserts pd, and counts the outputs still unknown (the 11 logic
-outputs and the model's two outputs as NaN).
+unknown, asserts pd, and counts the outputs still unknown (the 13 logic
+outputs and the model's two outputs as NaN), with lg left unknown.
 
 The ``flow`` bench runs the stock OpenROAD flow on ctrl (``flow/``) to a
 routed block, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners and a 5 % derate. Its constraints time every path from pd,
-rdy and trim to the outputs against a 10 ns virtual clock, with 3 ns of
-wiring budget on each side, a 0.2 ns least input delay for the hold check
-and 0.3 pF on hold and hold_b. The violations count the detailed router's
+rdy, lg and trim to the outputs against a 10 ns virtual clock, with 3 ns of
+wiring budget on each side, a 0.2 ns least input delay for the hold check,
+0.3 pF on hold and hold_b and 0.4 pF on range_low, which drives the
+200 um of switch gate of both amplifiers. The violations count the detailed router's
 DRC and antenna reports and the kit's KLayout DRC of the routed GDS. Only
 the density rules listed in ``flow/density_rules.txt`` are left out,
 because density is judged on the chip after its fill, and the stock fill
@@ -937,10 +1167,10 @@ the whole run of 2026-12-25.
      - 0
      - 0 max
    * - Worst slack, slow corner (hold)
-     - 0.556 ns
+     - 0.615 ns
      - 0 min
    * - Worst slack, fast corner (hold)
-     - 0.349 ns
+     - 0.375 ns
      - 0 min
 
 The planted fault of the sign bit decoded the wrong way round is caught by
@@ -954,16 +1184,19 @@ LVS of the routed block is claimed.
 The verdict of the whole ``signoff run`` of the macro on 2026-12-25 is
 SIGNOFF OPEN, and the macro is not signed off. Only SIGNOFF PASS signs it
 off. Every binding row of the specification is met at all five corners
-with the extracted pair, the model's agreement and R_Q rows at all five
-corners, and the five logic rows. ``signoff/tia_pair.toml`` ends in SIGNOFF
-PASS (DRC, LVS, extraction, area and hold resistance). The five planted
-faults are caught: the bias start-up removed (start-up and wake-up rows),
-rdy tied low (wake-up), a gate opened in the layout (LVS), R_Q drawn a
-decade too large (R_Q pole ratio 6.9 at tt) and the trim sign decoded the
-wrong way round (logic bench).
+with the extracted pair and the low range's switches in place, as are the
+model's agreement and R_Q rows at all five corners and the five logic
+rows. ``signoff/tia_pair.toml`` ends in SIGNOFF PASS (DRC, LVS,
+extraction, area and hold resistance). The six planted faults are caught:
+the bias start-up removed (start-up and wake-up rows), rdy tied low
+(wake-up), a gate opened in the layout (LVS), R_Q drawn a decade too
+large (R_Q pole ratio), the trim sign decoded the wrong way round (logic
+bench) and the switch of R_C_low gated by bias_en, so that vbc is not
+lifted in the low range (the low range's cascode-margin row, 16 mV at
+ss_hot on the schematic).
 
-One row of the project's own was not met in that run, and it stands on the
-project's pending list.
+Two rows of the project's own were not met in that run, and they stand on
+the project's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -973,15 +1206,31 @@ project's pending list.
      - Figure in the run of 2026-12-25
      - Status
    * - Power-down, 5 mA: vdd less the peak of sum (own row)
-     - -97 mV at ss_cold
+     - -96 mV at ss_cold
+     - not met
+   * - Low range, input current for 1 dB deviation of Zt (own row)
+     - 137 uA at ss_cold
      - not met
 
-The power-down clamp at 5 mA was not reached in four attempts, which are
-recorded in the design failures, section 1.13.
+The power-down clamp at 5 mA was not reached in six attempts, which are
+recorded in the design failures, section 1.13, and the low range's linear
+range at ss_cold in four, section 1.18.
+
+In the DC solves of the trim bench the trim reference of the generator
+twice settled in a second state (mismatch sample 7 at ff_cold at code +8,
+sample 3 at ff_cold in the low range), with node a of the bandgap at
+0.28 to 0.29 V and vbtp 0.1 V high. The trim step read there is 0.57 and 0.62 mV
+instead of about 1 mV. A wake-up transient of the same sample reaches the
+right state at every code tried, but the second state holds once it is
+reached (design failures, section 1.20). The offset rows use the code held
+from tt and are not affected in that run.
 
 The crossings of the ranges (``make crossings``, extracted pair, recorded
-in ``doc/runs/``) first missed the power-down clamp at 1 mA with ss
-transistors and bcs passives at -20 C. After the clamp's gate capacitor
-went to 1 pF they meet every row but the power-down clamp at 5 mA, and the
-mended case is kept in ``signoff/crossing.toml``, which ends in SIGNOFF
-PASS.
+in ``doc/runs/``) were run again with the low range, and its ``ac_low``,
+``step_low`` and ``range_change`` benches were added to them. Every row is
+met at the six crossings but the power-down clamp at 5 mA, with little
+margin in two places: the main range's overshoot is 4.93 % with ss
+transistors and bcs passives at -20 C (limit 5 %), and the low range's
+transimpedance there is 54.71 dBohm (limit 54.5). The case of ss
+transistors with bcs passives at -20 C that once missed the power-down
+clamp at 1 mA is kept in ``signoff/crossing.toml``.

@@ -366,3 +366,147 @@ Liberty of the slack.
        figures err on the safe side. The datasheet states the difference.
      - ``flow`` bench checks that its synthesis gives the cells of the
        simulated netlist.
+
+6 Review of the low range and of the extracted channel
+======================================================
+
+The plan's section on the second gain range was read against the built
+channel by hand calculation (findings 29 to 31), and a review of the
+channel with the extracted pair ran short benches at single corners and a
+new user's run of the make targets (findings 32 to 37). Each case is kept
+with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Low range sized by ratios (Rf/4, R_S/4, Cf x4): 52.8 dBohm at best,
+       R_S/4 takes 30 % of the input units' current, the cascode margin at
+       ff_hot halves, and Cf x4 gives about 90 MHz at ss_hot.
+     - major
+     - Sized at the range's own operating point. Rf_low is Rf in parallel
+       with Rlow (rppd 1 um by 4.6 um) behind a 100 um NMOS switch on the
+       summing node, about 0.9 kohm with the switch. R_S_low is R_S in
+       parallel with three Rlow units, so it stays 3 Rf_low. Cf_low is Cf
+       in parallel with 0.46 pF on the same switch. Two load units carry
+       R_S_low's current and four more raise the stack's bias (finding
+       31). gm Rf_low is 4.3 to 5.8 over the corners.
+     - ``ac_low`` (rows ``zt_low``, ``bw_low``), ``step_low``, ``loop_low``,
+       ``fit_low`` (``rq_ratio_low``); ``headroom`` prints ``gm_rf_low``
+       and holds ``cascode_margin_low``.
+   * - 30
+     - Trim in the low range at the main range's unit current: 0.25 mV a
+       code and +/-3.75 mV of range against an untrimmed sigma of 1.3 to
+       1.6 mV.
+     - major
+     - Each unit of the DAC has three more copies on the same bit enable,
+       switched in by the range, so the unit current rises four times at
+       the same current density. The step is 0.82 to 1.13 mV a code in the
+       low range over 12 samples at five corners (apart from one solve in
+       the state of finding 40), and the sources and sinks keep their current within
+       0.7 % at code +/-15 with ``sumr`` from 0.34 to 0.42 V at every
+       corner. The trim command searches and holds its own code per range.
+     - ``trim_low`` at 12 samples and five corners (row
+       ``offset_trimmed_low``).
+   * - 31
+     - The low range's incremental transimpedance bends up first, because
+       1/gm is a third of Rf_low and gm rises with the signal current.
+     - major
+     - Six load units and vbc lifted by R_C_low in the low range (failure
+       note 1.18). The bend at ss_cold, where the constant-gm generator
+       gives the input units 25 uA in moderate inversion, is not mended.
+     - ``linear_low`` measures the deviation either way (row
+       ``linear_low``, pending at ss_cold with its figure).
+   * - 32
+     - ``lg`` high while hold is high lets R_S_low pull about 0.13 mA a
+       side from vcm during wake-up.
+     - moderate
+     - The control logic drives range_low = hold_b and lg, so the range
+       switches open in hold.
+     - ``logic`` bench (lg in both states with pd, rdy and code changes);
+       ``supply_low`` prints the power-down and vcm currents with lg high.
+   * - 33
+     - ``make plots`` simulated for almost 7 minutes on a fresh machine and
+       then stopped on a missing gnuplot, which nothing installed.
+     - minor
+     - Each target checks its tools when make reads the Makefile and stops
+       at once naming the Debian package. The README's tool table says
+       where each tool comes from.
+     - ``make plots`` without gnuplot-nox stops before it builds anything.
+   * - 34
+     - Two records in ``doc/runs`` came from no make target (the sweep at
+       ss_cold, the wake case with a slow vbtn branch).
+     - minor
+     - Every record is a target of its own, named like its file. The
+       sweeps reach ss_cold, and ``make wake_slow_vbtn`` applies
+       ``tests/faults/slow_vbtn.patch`` to a copy of the tree.
+     - ``make sweeps``, ``make wake_slow_vbtn``.
+   * - 35
+     - ``make`` printed about 11,000 lines, most of them Magic's, and never
+       said where the GDS went.
+     - minor
+     - Magic, KLayout, Yosys and OpenROAD write to logs under
+       ``build/logs``, and each step prints one line with what it wrote.
+     - ``make`` prints one line a step.
+   * - 36
+     - Power-down, 5 mA for 20 ns at ss_cold lifts ``sum`` about 0.1 V
+       above vdd through the lift of the vcm pin.
+     - major
+     - Not reached. A clamp-gate capacitor of 3.5 pF and a divider fed from
+       vdd were tried (failure note 1.13, attempts five and six). Neither
+       met the row at ss_cold, and each moved the hold row past its limit.
+     - ``pd_hold`` row ``powerdown_clamp_5ma``, pending with its figure.
+   * - 37
+     - The vcm pin draws 24 uA in power-down at ff_hot and 12 uA awake, and
+       no row watched it. Per tia in power-down at ff_hot, 3.9 uA flows
+       in the clamp's divider, 3.7 uA through the hold gate of ``sum`` into
+       the input clamp's leakage, and 2.4 uA through the hold gate of
+       ``out`` into the stack's leakage.
+     - moderate
+     - Printed at every corner by a stretch row. Not brought down: a
+       divider of three times the resistance takes 8 uA off at ff_hot but
+       moves the hold row to 19.5 of its 20 mV, and a weaker or
+       longer clamp loses the awake 5 mA row at ss_cold (41 mV of margin).
+     - ``supply`` row ``vcm_current_powerdown`` (stretch).
+   * - 38
+     - The outputs sit at 0.46 to 0.56 V awake while vcm is 0.54 to
+       0.66 V, so at the release of the hold both outputs step together by
+       up to 0.20 V (ff_hot). vdiff does not see it.
+     - minor
+     - None in the circuit. The datasheet gives the awake output level
+       against vcm at each corner and the common-mode step.
+     - ``headroom`` prints ``out_v`` and ``out_low_v`` at every corner.
+   * - 39
+     - With the low range's switches and wiring in place, the main range's
+       bandwidth at ss_cold falls from 113.2 to 105.6 MHz (extracted pair),
+       below the plan's target of 110 MHz, and its overshoot at ff_hot rises
+       from 2.6 to 3.3 %. The largest external series resistance for
+       100 MHz falls from 388 to 205 ohm. The switch on the summing node
+       couples 18 fF of
+       its own stripes across Rf through Clow, and the load units add their
+       drains to ``out``.
+     - minor
+     - None. The specification's 100 MHz and 5 % hold at every corner. A
+       50 um switch gained about 1 MHz on the schematic at ss_cold and was
+       not taken, because its on-resistance there, about 110 ohm, would be
+       12 % of Rf_low and move with the signal.
+     - ``ac`` and ``step`` rows at five corners.
+   * - 40
+     - DC solves of the trim bench at ff_cold put the bandgap of the trim
+       reference in a second state (node a at 0.28 V, vbtp 0.1 V high) for
+       two of 24 mismatch samples at code +8. The state holds in a
+       transient once reached. The kick's detector lets go near the NMOS
+       threshold, far below V_BE.
+     - moderate
+     - Not fixed. A wake-up transient of the same sample reaches the right
+       state at every code tried. The detector needs a threshold that
+       tracks V_BE (failure note 1.20).
+     - ``trim`` and ``trim_low`` print ``step_mv``; the figure falls to
+       0.57 and 0.62 mV in that state.
+

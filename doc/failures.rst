@@ -284,11 +284,13 @@ times and gm by 70 %. Attempts, each run with ``linear_low`` and
   ss_cold, while the cascode margin at ff_hot fell to 14 mV with sixteen
   units and the load units' drains added to the main range's output.
 
-The design keeps the six load units and the lift of vbc. The low range's
-linear range holds at every corner but ss_cold, where it would need about
-four times the stack current with more cascode units on ``out``, beyond
-the main range's capacitance budget. The row stays on the pending list
-with its figure.
+The design keeps the six load units and the lift of vbc, with Rlow
+4.6 um long for 56.2 dBohm at tt. In the whole run with the extracted pair
+the low range's linear range is 521 uA at tt and at least 430 uA at
+ss_hot, ff_cold and ff_hot, but 137 uA at ss_cold, where it would need
+about four times the stack current with more cascode units on ``out``,
+beyond the main range's capacitance budget. The row stays on the pending
+list with its figure.
 
 1.19 Switch of R_C_low moved the main range's cascode bias
 ----------------------------------------------------------
@@ -298,4 +300,30 @@ carried the generator's 50 uA of cascode-bias current with enough drop to
 raise vbc by about 7 mV, and the cascode margin at ff_hot fell from 56 to
 48 mV in the main range (``headroom`` at ff_hot, schematic pair). The
 switch is 20 um wide, and the margin is back to 54 mV.
+
+1.20 Second state of the trim reference
+---------------------------------------
+
+In the whole run with the low range, the trim step at ff_cold read 0.57 mV
+for mismatch sample 7 (main range) and 0.62 mV for sample 3 (low range),
+against 0.95 to 1.10 mV for the other samples. The DC solve at code +8
+had put the generator's current-mode bandgap in a second state: node a at
+0.28 V instead of 0.83 V, both pnp diodes nearly off, and vbtp 0.948 V
+instead of 0.845 V. With the diodes off both branches are resistive, so
+the OTA's inputs balance at the OTA's own offset, which the mismatch
+sample sets. The kick that pulls vbtp down while node a is low has
+already let go at 0.28 V, because its detector MKN turns on near the
+NMOS threshold. From that solve the state held through a 3 us transient,
+while a solve with a .nodeset on vbtp and a wake-up transient from
+power-down at codes +8, +4, 0 and -8 of the same sample all reach the
+right state.
+
+No fix is built yet. The detector must hold the kick until node a is near
+the pnp's V_BE over every corner (0.6 V at ss_hot, 0.83 V at ff_cold)
+while letting go before it at ss_hot, which a single NMOS threshold
+cannot do. A detector that compares node a with a fraction of node b's
+PTAT drop, or a kick released by the OTA's tail current, is the next
+step, with a DC check from a start at the false state at every corner.
+The offset rows are not affected in the run, because the held codes did
+not land in the second state.
 

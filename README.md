@@ -5,15 +5,16 @@ receive channel on IHP SG13G2. It converts the APD current into a
 differential voltage of 68 dBohm over more than 100 MHz with a critically
 damped pulse response. A replica amplifier and a 5-bit current trim set the
 baseline to within 1.5 mV, and a power-down pin holds the inputs and outputs
-at a common-mode voltage. It runs from 1.08 to 1.32 V over -20 to 85 C on
-sg13_lv devices only.
+at a common-mode voltage. A static pin `lg` selects a low range 12 dB
+below the main one, about 56 dBohm, for strong returns. It runs from 1.08
+to 1.32 V over -20 to 85 C on sg13_lv devices only.
 
 ```
-            trim[4:0]    pd
-                |         |
-            +---v---------v---+   hold, hold_b, bias_en,
-            |  ctrl (logic)   |   src_en_b[3:0], snk_en[3:0]
-            +---^-------------+----------------------------+
+            trim[4:0]    pd   lg
+                |         |    |
+            +---v---------v----v--+   hold, hold_b, bias_en, range_low,
+            |  ctrl (logic)       |   range_low_b, src_en_b[3:0], snk_en[3:0]
+            +---^-----------------+------------------------+
                 | rdy                                       |
       +---------+----------+  vbp, vbc      vbtp, vbtn      |
  vdd  |  cgm_bias          |------------+------------+      |
@@ -33,55 +34,71 @@ sg13_lv devices only.
 
 The table below is the row table (`spec/table.md`) of the whole
 `signoff run signoff/rumapdfront.toml` of 2026-12-25 on the committed
-design, copied unchanged. Its verdict was SIGNOFF OPEN, with one row of the
-project's own unmet, the power-down clamp at 5 mA, which stands on the
-pending list that CI prints. The main and replica pair is drawn and
-extracted (capacitance only) in every bench that holds it. The generator
-and the trim DAC are schematics with junction areas and estimated wire
-loads, and the control logic is the kit-cell netlist that synthesis of its
-RTL gives. The sign-off table labels such rows "met on the schematic". The
-exceptions are the start-up row, whose bench holds the generator alone,
-the cascode margin, which reads the tia schematic for its operating point,
-the rule rows, which read the drawn GDS, and the logic rows, which come
-from Icarus and the OpenROAD flow. The model rows compare the real-number
-model, simulated in Icarus, with the transistors at each corner. All five
-planted faults were caught. `signoff run signoff/tia_pair.toml`, the drawn
-pair alone, ended in SIGNOFF PASS (DRC, LVS, extraction, an area of
-21,850 um2 and a hold resistance of 0.60 kohm at ss_hot), and
+design, copied unchanged. Its verdict was SIGNOFF OPEN, with two rows of
+the project's own unmet, the power-down clamp at 5 mA and the low range's
+linear range at ss_cold, which stand on the pending list that CI prints.
+The rows that begin with "low range" run with `lg` high. The main and
+replica pair is drawn and extracted (capacitance only) in every bench that
+holds it. The generator and the trim DAC are schematics with junction
+areas and estimated wire loads, and the control logic is the kit-cell
+netlist that synthesis of its RTL gives. The sign-off table labels such
+rows "met on the schematic". The exceptions are the start-up row, whose
+bench holds the generator alone, the cascode margins, which read the tia
+schematic for their operating point, the rule rows, which read the drawn
+GDS, and the logic rows, which come from Icarus and the OpenROAD flow.
+The model rows compare the real-number model, simulated in Icarus, with
+the transistors at each corner, in the main range only. All six planted
+faults were caught. `signoff run signoff/tia_pair.toml`, the drawn pair
+alone, ended in SIGNOFF PASS (DRC, LVS, extraction, an area of
+24,017 um2 and a hold resistance of 0.60 kohm at ss_hot), and
 `signoff run signoff/crossing.toml` in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| midband transimpedance, outp minus outn per APD current, with the on-chip R_Q | at least 66.5, at most 69.5 | 67.218 | dBohm | ff_cold | 67.218 | 68.769 | met on the schematic |
-| -3 dB bandwidth of the transimpedance, with the on-chip R_Q | at least 100 | 113.22 | MHz | ss_cold | 113.22 | 175.15 | met on the schematic |
-| overshoot of the differential output for a 10 uA input step | at most 5 | 2.6075 | % | ff_hot | 1.9861 | 2.6075 | met on the schematic |
-| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.7002 | mV | ff_hot sample 3 | 0.0025 | 0.7002 | met on the schematic |
-| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.29759 | us | ss_hot | 0.14023 | 0.29759 | met on the schematic |
-| supply power, active, no light, trim code 0 | at most 7.2 | 1.1754 | mW | tt | 1.1754 | 1.1754 | met on the schematic |
-| vdd current with PD high | at most 2 | 0.19628 | uA | ff_hot | 0.19628 | 0.19628 | met on the schematic |
-| input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 57.907 | nA | tt | 57.907 | 57.907 | met on the schematic (stretch) |
-| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 1.6032 | mV | tt, sigma of 12 samples | 1.6032 | 1.6032 | met on the schematic (stretch) |
+| midband transimpedance, outp minus outn per APD current, with the on-chip R_Q | at least 66.5, at most 69.5 | 67.219 | dBohm | ff_cold | 67.219 | 68.77 | met on the schematic |
+| -3 dB bandwidth of the transimpedance, with the on-chip R_Q | at least 100 | 105.58 | MHz | ss_cold | 105.58 | 161.9 | met on the schematic |
+| overshoot of the differential output for a 10 uA input step | at most 5 | 3.3014 | % | ff_hot | 2.6958 | 3.3014 | met on the schematic |
+| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.5715 | mV | ff_cold sample 6 | 0.0049 | 0.5715 | met on the schematic |
+| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.45347 | us | ss_hot | 0.19346 | 0.45347 | met on the schematic |
+| supply power, active, no light, trim code 0 | at most 7.2 | 1.1782 | mW | tt | 1.1782 | 1.1782 | met on the schematic |
+| vdd current with PD high | at most 2 | 0.23082 | uA | ff_hot | 0.23082 | 0.23082 | met on the schematic |
+| input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 59.354 | nA | tt | 59.354 | 59.354 | met on the schematic (stretch) |
+| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 0.79362 | mV | tt, sigma of 12 samples | 0.79362 | 0.79362 | met on the schematic (stretch) |
 | whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.053 | dBohm | tt | 68.053 | 68.053 | met on the schematic |
-| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.781 | dBohm | ss_hot | 67.227 | 68.781 | met on the schematic |
-| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.502 | deg | ff_cold | 74.502 | 77.233 | met on the schematic |
-| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.853 | deg | ff_cold | 74.853 | 76.96 | met on the schematic |
-| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 0.6587 | deg | ff_cold | 0.4884 | 0.6587 | met on the schematic |
-| constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20906 | us | ss_hot | 0.10059 | 0.20906 | met on the schematic |
-| magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 | 0.1793 | % | ss_cold | 0.0032 | 0.1793 | met on the schematic |
-| R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 | 58.802 |  | ff_cold | 58.802 | 80.223 | met on the schematic |
+| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.78 | dBohm | ss_hot | 67.227 | 68.78 | met on the schematic |
+| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.273 | deg | ff_cold | 74.273 | 76.8 | met on the schematic |
+| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.919 | deg | ff_cold | 74.919 | 76.756 | met on the schematic |
+| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 0.5514 | deg | ff_cold | 0.4071 | 0.5514 | met on the schematic |
+| constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20914 | us | ss_hot | 0.10067 | 0.20914 | met on the schematic |
+| magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 | 0.1912 | % | ss_cold | 0.0544 | 0.1912 | met on the schematic |
+| R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 | 68.173 |  | ff_cold | 68.173 | 92.209 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after power-down acts, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and design-rule violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.5562 | ns | tt | 0.5562 | 0.5562 | met |
-| worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.3491 | ns | tt | 0.3491 | 0.3491 | met |
-| least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 40.15 | mV | ss_hot | 40.15 | 70.95 | met on the schematic |
-| power-down, 10 uA DC into apd: largest distance of outp or outn from the vcm source behind 1 kohm | at most 20 | 15.868 | mV | ss_cold | 0.042327 | 15.868 | met on the schematic |
-| power-down, 1 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 74.67 | mV | ss_cold | 74.67 | 396.35 | met on the schematic |
-| power-down, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | -96.791 | mV | ss_cold | -96.791 | 190.41 | missed on the schematic |
-| awake, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 0.04091 | V | ss_cold | 0.04091 | 0.51826 | met on the schematic |
-| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 66.23 | nA | ss_hot | 51.858 | 66.23 | met on the schematic (stretch) |
-| supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.936 | mW | ff_hot | 0.68922 | 1.936 | met on the schematic (stretch) |
-| vdd current with PD high, at every corner | at most 2 | 0.19628 | uA | ff_hot | 0.00053836 | 0.19628 | met on the schematic (stretch) |
+| worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.615 | ns | tt | 0.615 | 0.615 | met |
+| worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.3748 | ns | tt | 0.3748 | 0.3748 | met |
+| least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 41.73 | mV | ss_hot | 41.73 | 72.17 | met on the schematic |
+| power-down, 10 uA DC into apd: largest distance of outp or outn from the vcm source behind 1 kohm | at most 20 | 15.868 | mV | ss_cold | 0.042007 | 15.868 | met on the schematic |
+| power-down, 1 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 75.723 | mV | ss_cold | 75.723 | 397.27 | met on the schematic |
+| power-down, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | -95.591 | mV | ss_cold | -95.591 | 191.8 | missed on the schematic |
+| awake, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 0.036077 | V | ss_cold | 0.036077 | 0.51675 | met on the schematic |
+| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 68.188 | nA | ss_hot | 52.894 | 68.188 | met on the schematic (stretch) |
+| supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.9397 | mW | ff_hot | 0.69144 | 1.9397 | met on the schematic (stretch) |
+| vdd current with PD high, at every corner | at most 2 | 0.23082 | uA | ff_hot | 0.00083399 | 0.23082 | met on the schematic (stretch) |
+| low range: midband transimpedance with the on-chip R_Q | at least 54.5, at most 57.5 | 56.734 | dBohm | ss_hot | 55.611 | 56.734 | met on the schematic |
+| low range: -3 dB bandwidth with the on-chip R_Q | at least 100 | 160.08 | MHz | ss_cold | 160.08 | 245.35 | met on the schematic |
+| low range: overshoot for a 40 uA input step | at most 5 | 0.74975 | % | ss_cold | 0.4913 | 0.74975 | met on the schematic |
+| low range: phase margin of the main loop with the APD model behind R_Q | at least 60 | 82.068 | deg | ff_cold | 82.068 | 85.178 | met on the schematic |
+| low range: phase margin of the replica loop | at least 60 | 82.183 | deg | ff_cold | 82.183 | 85.184 | met on the schematic |
+| low range: change in the main loop's phase margin with R_Q bypassed | at most 3 | 0.86985 | deg | ff_cold | 0.5877 | 0.86985 | met on the schematic |
+| low range: R_Q pole over the real part of the fitted closed-loop pair | at least 10 | 29.557 |  | ff_cold | 29.557 | 47.604 | met on the schematic |
+| low range: DC input current where the incremental transimpedance is 1 dB off its small-signal value, either way | at least 300 | 137.25 | uA | ss_cold | 137.25 | 543.93 | missed on the schematic |
+| low range: output offset after trim; one code chosen at tt for each mismatch sample in this range, held at every corner | at most 1.5 | 0.6916 | mV | ff_hot sample 1 | 0.0034 | 0.6916 | met on the schematic |
+| lg toggled while awake, 20 uA on apd: from the lg edge to vdiff within 2 mV of the new range's level, both directions | at most 1 | 0.0083279 | us | ss_cold | 0.0016132 | 0.0083279 | met on the schematic |
+| low range: least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 56.49 | mV | ff_hot | 56.49 | 103.41 | met on the schematic |
+| low range: supply power, active, no light, trim code 0 | at most 7.2 | 1.7978 | mW | tt | 1.7978 | 1.7978 | met on the schematic |
+| low range: input-referred noise current, 1 kHz to 100 MHz | at most 160 | 154.33 | nA | ss_hot | 119.48 | 154.33 | met on the schematic (stretch) |
+| current drawn from the vcm pin with PD high, at every corner | at most 2 | 24.062 | uA | ff_hot | 4.7877 | 24.062 | missed on the schematic (stretch) |
 | tie_distance | at most 20 | 14.64 | um | tt | 14.64 | 14.64 | met |
 | tie_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | metal1_wide_violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -180,7 +197,7 @@ wakeup must miss. The target stops with an error when the row is met.
 | `tcl/` | measurement, ngspice and schematic packages |
 | `tests/` | tcltest suite, its own cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the macro, of the drawn pair and of a crossing case, the locked limits and the pending list |
-| `doc/` | datasheet, design review and failure notes; `doc/runs/` and `doc/plots/` are generated by `make sweeps`, `make crossings`, `make plots`, `make corner_plots`, `make pulse_train` and `make dynamic_range` |
+| `doc/` | datasheet, design review and failure notes; `doc/runs/` and `doc/plots/` are generated by `make sweeps`, `make crossings`, `make plots`, `make corner_plots`, `make pulse_train`, `make dynamic_range` and `make wake_slow_vbtn` |
 
 ## License
 
