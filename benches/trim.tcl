@@ -25,6 +25,9 @@ set rangeName [expr {$low ? "low range" : "main range"}]
 # In the low range the summing nodes sit up to 11 % above n1 (ff_hot), so
 # the level check there allows 20 %. A held amplifier at vcm still reads
 # 30 % or more above n1 at every corner.
+# In the low range the input units also carry the current of the extra
+# load units, so a live summing node sits up to 11 % above the diode
+# (ff_hot). A held one sits at least 30 % above it (ss_cold).
 set tolerance [expr {$low ? 0.2 : 0.1}]
 
 # ---- deck ------------------------------------------------------------------

@@ -134,8 +134,11 @@ Positive codes source current into the replica's summing node through PMOS
 units, negative codes sink it through cascoded NMOS units. The unit current
 is I_T = V_T / R_T with R_T of the same rppd as Rf and V_T from a
 temperature-flat reference, so the step follows Zt over process and
-temperature. Code 0 and power-down turn every unit off. The code is chosen
-once at tt for each part and held at every corner (section 6.4).
+temperature. Code 0 and power-down turn every unit off. In the low range
+three more copies of each unit are switched in behind their own range
+switches, so the unit current is four times larger and a code still moves
+vdiff by about 1 mV. The code is chosen once at tt for each part and range
+and held at every corner (section 6.4).
 
 3.4 Overload
 ------------

@@ -509,4 +509,16 @@ with its fix and the run that covers it.
        tracks V_BE (failure note 1.20).
      - ``trim`` and ``trim_low`` print ``step_mv``; the figure falls to
        0.57 and 0.62 mV in that state.
+   * - 41
+     - The trim command judges a channel live when each summing node sits
+       within 10 % of the generator's N unit diode. In the low range the
+       input units carry the extra load units' current, and a live node
+       sits 6.6 % (tt) to 11 % (ff_hot) above the diode, so the check
+       stopped a live channel at ff_hot.
+     - minor
+     - The low range is judged within 20 %, the main range still within
+       10 %. A held node sits at least 30 % above the diode (vcm against
+       the diode at ss_cold), so a held or dead channel still fails.
+     - ``trim_low``; ``measure.test`` cases of ``check_alive`` and
+       ``check_range``.
 

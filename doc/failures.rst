@@ -327,3 +327,23 @@ step, with a DC check from a start at the false state at every corner.
 The offset rows are not affected in the run, because the held codes did
 not land in the second state.
 
+1.21 Low range's sink units slowed vbtn at wake-up
+--------------------------------------------------
+
+The first cut of the DAC's low-range copies hung their 45 sink units' gates
+on vbtn, which only the generator's one diode branch drives. After a
+wake-up at code -15 at tt the output took 1.10 us to settle, beyond the
+specification's 1 us. Switching the copies in at their drains keeps their
+gates on vbtn in both ranges, and three more diode branches inside the DAC
+(MPN and MNN, about 2.3 uA at tt) now drive it. The same wake-up takes
+0.28 us, and the worst corner, ss_hot, 0.45 us in the whole run.
+
+1.22 Low range's capacitor coupled to the replica's dummy
+---------------------------------------------------------
+
+In the first placement of the low range's devices the replica's Clow lay
+next to the dummy photodiode capacitor, and their facing top plates added
+capacitance to fbn alone, so fbp and fbn differed by 0.89 % in the
+extraction. Clow of the replica now keeps 6 um from the dummy, and the
+feedback nodes match within 0.2 %.
+

@@ -152,8 +152,9 @@ runs the whole channel at tt. `make model` fits the real-number model at tt
 and compares it with the transistors. `make check` runs the tcltest suite and `signoff run` on each
 configuration in `signoff/`, then prints the pending list; `.ci/run` calls
 it after installing what it needs. On a clean clone with an empty HOME,
-`.ci/run` took 935 s (16 minutes) on the 8 cores of this machine on
-2026-12-25.
+`.ci/run` took 1778 s (30 minutes) on the 8 cores of this machine on
+2026-12-25, 1325 s of it in the rows of `signoff/rumapdfront.toml` and
+400 s in its planted faults.
 
 The targets below run outside CI. Every record in `doc/runs/` is named
 after the target that writes it, followed by its corner, and each record
