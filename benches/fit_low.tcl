@@ -14,7 +14,7 @@ set omega0     [dict get $parameters OMEGA0]
 set q          [dict get $parameters Q]
 
 # ---- figures ---------------------------------------------------------------
-puts "rq_ratio = [format %.4f [expr {[dict get $fitted omega_q]/($omega0/(2.0*$q))}]]"
+puts "rq_ratio = [format %.4f [model::pole_ratio $fitted]]"
 puts "omega0 = [format %.6g $omega0]"
 puts "q = [format %.5f $q]"
 puts "zt_dbohm = [format %.4f [expr {20.0*log10([dict get $parameters ZT])}]]"

@@ -17,7 +17,6 @@ set fitted       [model::fit $root]
 set parameters   [dict get $fitted parameters]
 set ac           [dict get $fitted ac]
 set bwTransistor [dict get $fitted bandwidth]
-set omegaQ       [dict get $fitted omega_q]
 set vcm          [dict get $parameters VCM]
 set offset       [dict get $parameters OFFSET]
 set midband      $model::midband
@@ -70,7 +69,7 @@ set swing    [dict get $parameters VSWING]
 set trimStep [dict get $parameters TRIM_STEP]
 set vout     [dict get $parameters VOUT]
 puts "bw_err_pct = [format %.4f [expr {100.0*abs($bwModel - $bwTransistor)/$bwTransistor}]]"
-puts "rq_ratio = [format %.4f [expr {$omegaQ/($omega0/(2.0*$q))}]]"
+puts "rq_ratio = [format %.4f [model::pole_ratio $fitted]]"
 puts "omega0 = [format %.6g $omega0]"
 puts "q = [format %.5f $q]"
 puts "far_pole_mhz = [format %.2f [expr {[dict get $parameters OMEGA_P]/(2.0*acos(-1.0))/1e6}]]"

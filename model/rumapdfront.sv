@@ -62,19 +62,7 @@ module rumapdfront #(
     logic       range_low, range_low_b;
     logic [3:0] src_en_b, snk_en;
 
-    ctrl logic_core (
-        .pd          (pd),
-        .rdy         (rdy),
-        .lg          (lg),
-        .trim        (trim),
-        .hold        (hold),
-        .hold_b      (hold_b),
-        .bias_en     (bias_en),
-        .range_low   (range_low),
-        .range_low_b (range_low_b),
-        .src_en_b    (src_en_b),
-        .snk_en      (snk_en)
-    );
+    ctrl logic_core (.*);
 
     // ---- bias ready -------------------------------------------------------
     // Each rise of bias_en books its own expiry, and only the latest one

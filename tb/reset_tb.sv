@@ -25,19 +25,7 @@ module reset_tb;
     real outp;
     real outn;
 
-    ctrl logic_alone (
-        .pd          (pd),
-        .rdy         (rdy),
-        .lg          (lg),
-        .trim        (trim),
-        .hold        (hold),
-        .hold_b      (hold_b),
-        .bias_en     (bias_en),
-        .range_low   (range_low),
-        .range_low_b (range_low_b),
-        .src_en_b    (src_en_b),
-        .snk_en      (snk_en)
-    );
+    ctrl logic_alone (.*);
 
     rumapdfront channel (
         .apd  (apd),

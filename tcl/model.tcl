@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 namespace eval ::model {
-    namespace export fit simulate amplitudes pulse_times pulse_source pulse_deck \
+    namespace export fit pole_ratio simulate amplitudes pulse_times pulse_source pulse_deck \
         window_average pulse_heights read_pulses compare spread compression_point
 
     # ---- fit
@@ -147,6 +147,17 @@ proc ::model::fit {root {range main}} {
         ac         $ac \
         bandwidth  $bwTransistor \
         omega_q    $omegaQ]
+}
+
+# The R_Q pole of a fit over the real part of its closed-loop pair
+proc ::model::pole_ratio {fitted} {
+    set omegaQ [dict get $fitted omega_q]
+    set omega0 [dict get $fitted parameters OMEGA0]
+    set q      [dict get $fitted parameters Q]
+    if {$omega0 <= 0.0 || $q <= 0.0} {
+        error "no closed-loop pair: omega0 $omega0, Q $q"
+    }
+    return [expr {$omegaQ/($omega0/(2.0*$q))}]
 }
 
 # ---- model run -------------------------------------------------------------

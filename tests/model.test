@@ -15,6 +15,23 @@ proc near {value expected tolerance} {
     return [expr {abs($value/$expected - 1.0) <= $tolerance}]
 }
 
+# ---- pole ratio ------------------------------------------------------------
+test pole-ratio-critical {pole at ten times the pair's real part} -body {
+    model::pole_ratio {omega_q 1e10 parameters {OMEGA0 1e9 Q 0.5}}
+} -result 10.0
+
+test pole-ratio-q {the real part is omega0/(2 Q)} -body {
+    format %.4f [model::pole_ratio {omega_q 1e10 parameters {OMEGA0 1e9 Q 0.65}}]
+} -result 13.0000
+
+test pole-ratio-no-pair {a fit without a pair fails} -body {
+    model::pole_ratio {omega_q 1e10 parameters {OMEGA0 0.0 Q 0.65}}
+} -returnCodes error -match glob -result {no closed-loop pair*}
+
+test pole-ratio-missing {a fit without its pole fails} -body {
+    model::pole_ratio {parameters {OMEGA0 1e9 Q 0.65}}
+} -returnCodes error -match glob -result *omega_q*
+
 # ---- testbench parameters --------------------------------------------------
 test unpassed-none {every parameter's define is used} -body {
     model::unpassed {.ZT (`ZT), .Q (`Q), real vcm = `VCM;} {ZT 1 Q 2 VCM 3}
