@@ -121,19 +121,28 @@ build/cells/tia_pair.spice: build/cells/tia.spice spice/tia_pair.spice
 	@cat $^ > $@
 	@echo "netlist  $@"
 
-# ---- the drawn pair --------------------------------------------------------
+# ---- drawn blocks ----------------------------------------------------------
 # Magic writes the GDS, and KLayout's Python module then adds the resistor
 # layers, both into one log. The script is sourced from stdin because Magic
 # exits 0 after a script given on its command line has failed, and a GDS
 # written before the failure would pass for a good one.
-MAGIC_SOURCE = if {[catch {source layout/tia_pair.tcl} message]} {puts stderr "error: $$message"; exit 1}
+DRAWN        = tia_pair trim_dac
+MAGIC_SOURCE = if {[catch {source layout/$(1).tcl} message]} {puts stderr "error: $$message"; exit 1}
 
-layout: build/gds/tia_pair.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/tia_pair.gds: layout/tia_pair.tcl
-	@rm -f $@
-	$(call logged,layout,$@,$(LOGS)/magic_tia_pair.log,echo '$(MAGIC_SOURCE)' | magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    && { test -s $@ || { echo "layout/tia_pair.tcl wrote no $@"; exit 1; }; })
+# Magic runs one at a time, also under -j.
+.NOTPARALLEL: layout
+
+build/gds/trim_dac.gds: layout/draw.tcl
+
+define layout_rule
+build/gds/$(1).gds: layout/$(1).tcl
+	@rm -f $$@
+	$$(call logged,layout,$$@,$$(LOGS)/magic_$(1).log,echo '$$(call MAGIC_SOURCE,$(1))' | magic -dnull -noconsole -rcfile $$(MAGICRC) \
+	    && { test -s $$@ || { echo "layout/$(1).tcl wrote no $$@"; exit 1; }; })
+endef
+$(foreach block,$(DRAWN),$(eval $(call layout_rule,$(block))))
 
 # ---- the whole channel at tt -----------------------------------------------
 channel: netlists layout

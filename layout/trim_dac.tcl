@@ -22,11 +22,16 @@ snap internal
 # ---- device cells ----------------------------------------------------------
 # Each cell is drawn once and read back through its own port labels: the
 # stripe x of the left (D) and right (S) terminals, the stripe y and the gate
-# pad.
+# pad. On the 0.3 um switches with a gate shorter than 2 um the kit's Via1
+# on the stripes lands too close to the gate pad's, so those stripes keep
+# Metal1 alone (vias 0) and rise to Metal2 away from the gate.
 set geometry [dict create]
 
-proc mos {kind w l side} {
+proc mos {kind w l side {vias 100}} {
     set name [string map {. p} "dac_${kind}_w${w}_l${l}_$side"]
+    if {$vias != 100} {
+        append name _v$vias
+    }
     if {[dict exists $::geometry $name]} {
         return $name
     }
@@ -38,6 +43,8 @@ proc mos {kind w l side} {
     dict set parameters nf 1
     dict set parameters topc [expr {$side eq "t"}]
     dict set parameters botc [expr {$side eq "b"}]
+    dict set parameters viasrc $vias
+    dict set parameters viadrn $vias
     sg13g2::sg13_lv_${kind}_draw $parameters
     save $name
     select top cell
@@ -55,9 +62,9 @@ proc mos {kind w l side} {
 
 set source_unit  [mos pmos 1   4    t]
 set source_bit   [mos pmos 0.3 2    t]
-set source_range [mos pmos 0.3 0.5  t]
+set source_range [mos pmos 0.3 0.5  t 0]
 set cascode      [mos nmos 1   0.5  b]
-set sink_switch  [mos nmos 0.3 0.13 b]
+set sink_switch  [mos nmos 0.3 0.13 b 0]
 set sink_unit    [mos nmos 1   4    b]
 
 load trim_dac -silent
@@ -140,10 +147,11 @@ proc tap {group gap net x y} {
     cut 2 $x $ytrack
 }
 
-# Metal4 link between two stripes, through Metal3 pads
-proc link {x y0 y1} {
-    stack $x $y0 2 4
-    stack $x $y1 2 4
+# Metal4 link between two stripes, through Metal3 pads. An end at level 1
+# is a Metal1 riser.
+proc link {x y0 y1 {level0 2} {level1 2}} {
+    stack $x $y0 $level0 4
+    stack $x $y1 $level1 4
     rect m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
 }
 
@@ -155,9 +163,23 @@ proc link_track {group gap net x y} {
     cut 3 $x $ytrack
 }
 
-# Metal2 bar between two stripes of one band
+# Metal1 bar between two stripes of one band, as tall as a 0.3 um stripe's
+# Metal1
 proc bar {x0 x1 y} {
-    rect m2 [expr {min($x0, $x1) - 0.1}] [expr {$y - 0.145}] [expr {max($x0, $x1) + 0.1}] [expr {$y + 0.145}]
+    rect m1 [expr {min($x0, $x1) - 0.13}] [expr {$y - 0.08}] [expr {max($x0, $x1) + 0.13}] [expr {$y + 0.08}]
+}
+
+# Metal1 grown from a 0.3 um stripe away from its gate pad, for the
+# minimum-area rule; returns the y of a Via1 on its far end
+proc extend {x y direction {half 0.13}} {
+    rect m1 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $direction * 0.45}]
+    return [expr {$y + $direction * 0.3}]
+}
+
+# Metal2 grown below a stripe's Via1 where no wire lands on it, for the
+# minimum-area rule
+proc landing {x y} {
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.5}] [expr {$x + 0.13}] $y
 }
 
 # ---- devices ---------------------------------------------------------------
@@ -229,7 +251,7 @@ for {set g 0} {$g < $groups} {incr g} {
         }
     }
     set nwell_bottom [expr {[dict get $band switches] - [lindex [extent $source_bit] 1] - 0.2}]
-    rect nwell [expr {$left_edge - 0.3}] [expr {$cursor - 0.3}] [expr {$right_edge + 0.3}] $nwell_bottom
+    rect nwell [expr {$left_edge - 0.5}] [expr {$cursor - 0.3}] [expr {$right_edge + 0.5}] $nwell_bottom
     lappend ties [list ntap $g [track_y $g top vdd]]
     lappend ties [list ptap $g [track_y $g bottom vss]]
     set cursor [expr {$y - 0.6}]
@@ -284,6 +306,9 @@ for {set g 0} {$g < $groups} {incr g} {
                 set offset [expr {$left - [dict get $geometry $source_bit left]}]
                 lassign [device $source_bit $offset $y_switch] a b pad_x pad_y
                 link $left $y_source $y_switch
+                landing $a $y_switch
+                extend $a $y_switch -1 0.15
+                extend $b $y_switch -1 0.15
                 tap $g switches src_en_b$bit $pad_x $pad_y
                 tap $g out out $b $y_switch
             }
@@ -291,12 +316,15 @@ for {set g 0} {$g < $groups} {incr g} {
                 set bit [lindex $match 1]
                 set offset [expr {$left - [dict get $geometry $source_range left]}]
                 lassign [device $source_range $offset $y_switch] a b pad_x pad_y
-                link $left $y_source $y_switch
+                link $left $y_source [extend $a $y_switch -1] 2 1
                 tap $g switches range_low_b $pad_x $pad_y
                 set gap [expr {[lindex [dict get $geometry $source_range bbox] 2] + 0.3 \
                     - [lindex [dict get $geometry $source_bit bbox] 0]}]
                 lassign [device $source_bit [expr {$offset + $gap}] $y_switch] a2 b2 pad_x pad_y
                 bar $b $a2 $y_switch
+                landing $a2 $y_switch
+                extend $a2 $y_switch -1 0.15
+                extend $b2 $y_switch -1 0.15
                 tap $g switches src_en_b$bit $pad_x $pad_y
                 tap $g out out $b2 $y_switch
             }
@@ -332,7 +360,7 @@ for {set g 0} {$g < $groups} {incr g} {
             lassign [device $sink_switch $x_lower $y_cascode] a3 b3 pad_x pad_y
             bar $b2 $a3 $y_cascode
             tap $g sinks [expr {$range eq "m" ? "snk_en$bit" : "range_low"}] $pad_x $pad_y
-            link $b3 $y_cascode $y_sink
+            link $b3 [extend $b3 $y_cascode 1] $y_sink 1 2
         }
     }
 }
