@@ -126,7 +126,7 @@ for {set g 0} {$g < $groups} {incr g} {
 }
 
 # ---- tracks ----------------------------------------------------------------
-# A track is a Metal3 line of one net in one gap; it grows to cover every
+# A track is a Metal3 line of one net in one gap. It grows to cover every
 # point added to it and reaches west to its net's spine.
 set tracks [dict create]
 set ylevel [dict create]
@@ -170,7 +170,7 @@ proc bar {x0 x1 y} {
 }
 
 # Metal1 grown from a 0.3 um stripe away from its gate pad, for the
-# minimum-area rule; returns the y of a Via1 on its far end
+# minimum-area rule. Returns the y of a Via1 on its far end.
 proc extend {x y direction {half 0.13}} {
     rect m1 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $direction * 0.45}]
     return [expr {$y + $direction * 0.3}]
@@ -232,7 +232,7 @@ for {set g 0} {$g < $groups} {incr g} {
         sinks    [list vcasn {*}[lsort -unique $sinks] {*}[expr {[lsearch -glob $kinds_here l*] >= 0 ? "range_low" : ""}]] \
         bottom   [list vbtn {*}[expr {"bc" in $kinds_here ? "vcasm" : ""}] vss]]
 
-    # Vertical plan: gaps of tracks at 0.6 um pitch between the bands
+    # Bands, with gaps of tracks at 0.6 um pitch between them
     set y [expr {$cursor - 0.9}]
     foreach net [dict get $gaps top] {
         dict set ylevel $g,top,$net $y
@@ -341,8 +341,8 @@ for {set g 0} {$g < $groups} {incr g} {
             }
         }
 
-        # Cascode and sink switches, chained by bars; the last reaches the
-        # sink's drain through Metal4
+        # Cascode and sink switches, chained by bars. The last reaches the
+        # sink's drain through Metal4.
         if {[regexp {^([ml])([0-3])$} $kind -> range bit]} {
             set switch_width [expr {[lindex [dict get $geometry $sink_switch bbox] 2] \
                 - [lindex [dict get $geometry $sink_switch bbox] 0]}]
