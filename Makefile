@@ -122,10 +122,10 @@ build/cells/tia_pair.spice: build/cells/tia.spice spice/tia_pair.spice
 	@echo "netlist  $@"
 
 # ---- drawn blocks ----------------------------------------------------------
-# Magic writes the GDS, and KLayout's Python module then adds the resistor
-# layers, both into one log. The script is sourced from stdin because Magic
-# exits 0 after a script given on its command line has failed, and a GDS
-# written before the failure would pass for a good one.
+# Magic writes the GDS, and for the pair KLayout's Python module then adds
+# the resistor layers, both into one log. The script is sourced from stdin
+# because Magic exits 0 after a script given on its command line has failed,
+# and a GDS written before the failure would pass for a good one.
 DRAWN        = tia_pair trim_dac
 MAGIC_SOURCE = if {[catch {source layout/$(1).tcl} message]} {puts stderr "error: $$message"; exit 1}
 
