@@ -48,11 +48,12 @@ set levels {
     range   v(xtb.xdut.xcore.range_low)
 }
 
-# One DC solve at the code held in the vector kv, with its results
+# One DC solve at the code held in the vector kv, with its results. The
+# code is the value of the harness's code source, so it changes without
+# expanding the netlist again; every op still starts cold.
 proc solve {} {
     global probes levels units
-    set text "  alterparam code = \$&kv
-  reset
+    set text "  alter @v.xtb.xtrim.vcode\[dc\] = \$&kv
   op
   let offset = v(outp) - v(outn)
   let rdy_v = v(xtb.xdut.xcore.rdy)
@@ -76,9 +77,10 @@ proc solve {} {
     return $text
 }
 
-# Solves codes 0, +8 and -8, then the three codes around the code that
-# they point to. Every solve is echoed; the choice is made in Tcl. Each op
-# opens a plot of its own, so the offsets are carried in shell variables.
+# Solves codes 0, +8 and -8, then the code that they point to and its
+# neighbour on the side where the offset changes sign. Every solve is
+# echoed; the choice is made in Tcl. Each op opens a plot of its own, so the
+# offsets are carried in shell variables.
 proc search_script {} {
     set text ""
     foreach {code name} {0 zero 8 up -8 down} {
@@ -97,10 +99,13 @@ proc search_script {} {
     let estimate = -14
   end
   set estimate = \"\$&estimate\"
-"
-    foreach shift {-1 0 1} {
-        append text "  let kv = (\$estimate) + ($shift)\n[solve]"
-    }
+  set step = \"\$&step\"
+  let kv = \$estimate
+[solve]  let kv = \$estimate + 1
+  if offset*(\$step) > 0
+    let kv = \$estimate - 1
+  end
+[solve]"
     return $text
 }
 
@@ -164,9 +169,14 @@ set search [offsets [simulate [file join $dir search] \
     [deck "trim search at tt" $ttHeader [search_script]]] $tolerance]
 set code [measure::best_code $search]
 
-set held [offsets [simulate [file join $dir held] \
-    [deck "trim held at [ngspice::need SIGNOFF_CORNER]" $header \
-        [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] $tolerance]
+# At tt the search has solved every code that the hold needs.
+if {$header eq $ttHeader} {
+    set held $search
+} else {
+    set held [offsets [simulate [file join $dir held] \
+        [deck "trim held at [ngspice::need SIGNOFF_CORNER]" $header \
+            [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] $tolerance]
+}
 
 set stepTt   [expr {([dict get $search 8] - [dict get $search -8])/16.0}]
 set stepHere [expr {([dict get $held 8] - [dict get $held -8])/16.0}]
