@@ -40,8 +40,9 @@ all: netlists channel
 # ---- tools of each goal ----------------------------------------------------
 # The tools are looked up when make reads this file, so a missing one stops
 # make before anything is built or simulated, also under -j.
-need_netlists       = xschem tclsh yosys openroad
+need_netlists       = xschem tclsh yosys openroad klayout
 need_layout         = magic
+need_ctrl_layout    = tclsh yosys openroad klayout
 need_channel        = $(need_netlists) $(need_layout) signoff ngspice
 need_all            = $(need_channel)
 need_model          = $(need_channel) iverilog
@@ -101,20 +102,32 @@ build/cells/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym
 endef
 $(foreach cell,$(CELLS),$(eval $(call netlist_rule,$(cell))))
 
-# ---- the control logic, synthesized from its RTL ---------------------------
-# The flow's own synthesis, then its netlist as kit cells
-STDCELL_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
-SYNTH_DIR       = build/synth
-SYNTH_NETLIST   = $(SYNTH_DIR)/results/ihp-sg13g2/ctrl/base/1_2_yosys.v
+# ---- the control logic, routed from its RTL --------------------------------
+# The stock flow places and routes ctrl on its own Metal1 grid. Its routed
+# netlist, written by write_cdl with the kit's CDL, is the one that the
+# benches simulate, and its GDS is the block that the macro places.
+ROUTE_DIR     = build/route
+ROUTE_RESULTS = $(ROUTE_DIR)/results/ihp-sg13g2/ctrl/base
+ROUTED_CDL    = $(ROUTE_RESULTS)/6_final.cdl
+CTRL_SOURCES  = rtl/ctrl.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl flow/run.tcl
 
-build/cells/ctrl.spice: rtl/ctrl.sv flow/config.mk flow/constraint.sdc flow/run.tcl tcl/cells.tcl
+.PHONY: ctrl_layout
+ctrl_layout: build/gds/ctrl.gds
+
+$(ROUTED_CDL): $(CTRL_SOURCES)
+	@rm -rf $(ROUTE_DIR)
+	$(call logged,route,$(ROUTE_RESULTS),$(LOGS)/route_ctrl.log,tclsh flow/run.tcl $(ROUTE_DIR) finish $(abspath $@) \
+	    && for file in 6_final.v 6_final.gds 6_final.cdl; do \
+	        test -s $(ROUTE_RESULTS)/$$file || { echo "the flow wrote no $(ROUTE_RESULTS)/$$file"; exit 1; }; done)
+
+build/cells/ctrl.spice: $(ROUTED_CDL) tcl/routed.tcl
 	@mkdir -p build/cells
-	@rm -rf $(SYNTH_DIR)
-	$(call logged,synth,$(SYNTH_NETLIST),$(LOGS)/synth_ctrl.log,tclsh flow/run.tcl $(SYNTH_DIR) synth \
-	    && { test -s $(SYNTH_NETLIST) || { echo "the flow wrote no $(SYNTH_NETLIST)"; exit 1; }; })
-	$(call logged,netlist,$@,$(LOGS)/cells_ctrl.log,tclsh tcl/cells.tcl $(SYNTH_NETLIST) ctrl \
-	    $(STDCELL_SPICE) $(STDCELL_VERILOG) $@)
+	$(call logged,netlist,$@,$(LOGS)/routed_ctrl.log,tclsh tcl/routed.tcl $< $@)
+
+build/gds/ctrl.gds: $(ROUTED_CDL)
+	@mkdir -p build/gds
+	@cp $(ROUTE_RESULTS)/6_final.gds $@
+	@echo "layout   $@"
 
 # The drawn pair's schematic: both tia and the pair, no estimated wiring
 build/cells/tia_pair.spice: build/cells/tia.spice spice/tia_pair.spice

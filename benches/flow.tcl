@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl cells.tcl]
+source [file join $root tcl routed.tcl]
 
 proc need_file {path} {
     if {![file isfile $path]} {
@@ -15,7 +15,7 @@ proc need_file {path} {
 }
 
 proc read_file {path} {
-    return [cells::read_text [need_file $path]]
+    return [routed::read_text [need_file $path]]
 }
 
 # The last count that a log line gives, such as "Number of violations = 0."
@@ -226,24 +226,16 @@ proc slack {work results liberty corner sdc} {
     return [expr {min($setup, $hold)}]
 }
 
-# ---- same cells as the simulated netlist -----------------------------------
-proc instances {text} {
-    set lines {}
-    foreach line [split [regsub -all {\n\+} $text { }] \n] {
-        if {[string match -nocase x* $line]} {
-            lappend lines [regsub -all {\s+} [string trim $line] { }]
-        }
+# ---- same netlist as the simulated one -------------------------------------
+# The benches simulate the netlist that make netlists routed. It must be the
+# one that this run routes, or the rows here would time another circuit.
+proc same_netlist {cdl simulated} {
+    set flow [routed::wrap [read_file $cdl] ctrl $routed::ports [file tail $cdl]]
+    if {$flow ne [read_file $simulated]} {
+        error "the routed netlist of this run differs from $simulated: run make netlists"
     }
-    return [lsort $lines]
-}
-
-proc same_cells {synthesized simulated kit kit_verilog} {
-    set flow [cells::to_spice [read_file $synthesized] ctrl [read_file $kit] [read_file $kit_verilog]]
-    set built [read_file $simulated]
-    if {[instances $flow] ne [instances $built]} {
-        error "the flow's synthesis differs from $simulated: run make netlists"
-    }
-    puts "# [llength [instances $flow]] cells, the same as $simulated"
+    set count [regexp -all -line {^X} [read_file $cdl]]
+    puts "# $count cells, the same netlist as $simulated"
 }
 
 # ---- bench -----------------------------------------------------------------
@@ -253,7 +245,7 @@ if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info
 }
 
 try {
-    foreach tool {openroad yosys make} {
+    foreach tool {openroad yosys klayout make} {
         if {[auto_execok $tool] eq ""} {
             error "missing tool $tool"
         }
@@ -264,9 +256,6 @@ try {
         }
     }
     set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
-    set stdcell [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
-    set kit [file join $stdcell spice sg13g2_stdcell.spice]
-    set kit_verilog [file join $stdcell verilog sg13g2_stdcell.v]
 
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set work [file join $::env(SIGNOFF_DIR) flow]
@@ -276,18 +265,16 @@ try {
     file delete -force $work
     file mkdir $work
 
-    foreach target {all drc} {
-        if {[catch {exec tclsh [file join $root flow run.tcl] $work $target 2>@1} message]} {
-            error "flow target $target failed: $message"
-        }
-    }
-
     set results [file join $work results ihp-sg13g2 ctrl base]
     set reports [file join $work reports ihp-sg13g2 ctrl base]
     set logs    [file join $work logs ihp-sg13g2 ctrl base]
 
-    same_cells [file join $results 1_2_yosys.v] [file join $root build cells ctrl.spice] \
-        $kit $kit_verilog
+    set targets [list all drc [file join $results 6_final.cdl]]
+    if {[catch {exec tclsh [file join $root flow run.tcl] $work {*}$targets 2>@1} message]} {
+        error "flow failed: $message"
+    }
+
+    same_netlist [file join $results 6_final.cdl] [file join $root build cells ctrl.spice]
     set count [violations $reports $logs]
     incr count [drc_violations [file join $reports 6_drc.lyrdb] \
         [read_rule_names [file join $root flow density_rules.txt]]]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# logic.tcl   Icarus benches of ctrl, RTL and gates
+# logic.tcl   Icarus benches of ctrl, RTL and routed gates
 # ----------------------------------------------------------------------------
 package require Tcl 8.6
 
@@ -66,11 +66,11 @@ try {
     set model   [need_file [file join $root model rumapdfront.sv]]
     set channel [need_file [file join $root tb channel_tb.sv]]
     set reset   [need_file [file join $root tb reset_tb.sv]]
-    set gates   [need_file [file join $root build synth results ihp-sg13g2 ctrl base 1_2_yosys.v]]
+    set gates   [need_file [file join $root build route results ihp-sg13g2 ctrl base 6_final.v]]
     set library [list [need_file [file join $cells sg13g2_stdcell.v]] \
                       [need_file [file join $cells sg13g2_udp.v]]]
 
-    # The gate netlist comes from make netlists; one older than the RTL is stale.
+    # The routed netlist comes from make netlists; one older than the RTL is stale.
     if {[file mtime $gates] < [file mtime $rtl]} {
         error "$gates is older than $rtl: run make netlists"
     }

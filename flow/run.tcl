@@ -6,13 +6,14 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 
-lassign $argv work target
+set work    [lindex $argv 0]
+set targets [lrange $argv 1 end]
 if {$work eq ""} {
-    puts stderr "usage: tclsh flow/run.tcl RUN_FOLDER ?TARGET?"
+    puts stderr "usage: tclsh flow/run.tcl RUN_FOLDER ?TARGET ...?"
     exit 2
 }
-if {$target eq ""} {
-    set target all
+if {[llength $targets] == 0} {
+    set targets all
 }
 
 if {![info exists ::env(FLOW_HOME)] || ![file isfile [file join $::env(FLOW_HOME) Makefile]]} {
@@ -33,12 +34,12 @@ file mkdir $work
 set log [file join $work flow.log]
 
 set command [list make -C $work -f [file join $::env(FLOW_HOME) Makefile] \
-    DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work $target]
+    DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work {*}$targets]
 if {[catch {exec {*}$command >& $log} message]} {
     set f [open $log]
     set lines [split [string trimright [read $f]] \n]
     close $f
     puts stderr [join [lrange $lines end-30 end] \n]
-    puts stderr "error: flow target $target failed, see $log"
+    puts stderr "error: flow targets $targets failed, see $log"
     exit 1
 }
