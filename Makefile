@@ -109,7 +109,7 @@ $(foreach cell,$(CELLS),$(eval $(call netlist_rule,$(cell))))
 ROUTE_DIR     = build/route
 ROUTE_RESULTS = $(ROUTE_DIR)/results/ihp-sg13g2/ctrl/base
 ROUTED_CDL    = $(ROUTE_RESULTS)/6_final.cdl
-CTRL_SOURCES  = rtl/ctrl.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl flow/run.tcl
+CTRL_SOURCES  = rtl/ctrl.sv flow/config.mk flow/constraint.sdc flow/pdn.tcl flow/pins.tcl flow/run.tcl
 
 .PHONY: ctrl_layout
 ctrl_layout: build/gds/ctrl.gds

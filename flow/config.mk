@@ -24,6 +24,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 export DIE_AREA           = 0 0 40 40
 export CORE_AREA          = 2 2 38 38
 export PDN_TCL            = $(FLOW_SOURCE)/pdn.tcl
+export IO_CONSTRAINTS     = $(FLOW_SOURCE)/pins.tcl
 export PLACE_DENSITY      = 0.3
 
 # Each rail is a pin of its own until the macro joins them at the block's
