@@ -120,9 +120,10 @@ $(ROUTED_CDL): $(CTRL_SOURCES)
 	    && for file in 6_final.v 6_final.gds 6_final.cdl; do \
 	        test -s $(ROUTE_RESULTS)/$$file || { echo "the flow wrote no $(ROUTE_RESULTS)/$$file"; exit 1; }; done)
 
-build/cells/ctrl.spice: $(ROUTED_CDL) tcl/routed.tcl
+# The macro's instance lists ctrl's ports in the order of the routed CDL.
+build/cells/ctrl.spice: $(ROUTED_CDL) spice/rumapdfront.spice tcl/routed.tcl
 	@mkdir -p build/cells
-	$(call logged,netlist,$@,$(LOGS)/routed_ctrl.log,tclsh tcl/routed.tcl $< $@)
+	$(call logged,netlist,$@,$(LOGS)/routed_ctrl.log,tclsh tcl/routed.tcl $< spice/rumapdfront.spice $@)
 
 build/gds/ctrl.gds: $(ROUTED_CDL)
 	@mkdir -p build/gds

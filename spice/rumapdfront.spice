@@ -7,8 +7,8 @@
 .subckt rumapdfront_core apd summ outp outn fbp fbn pd lg trim0 trim1 trim2 trim3 trim4
 + vcm vdd vss
 xbias  vdd vss bias_en range_low_b vbp vbc vbtp vbtn rdy cgm_bias
-xctrl  vdd vss pd rdy lg trim0 trim1 trim2 trim3 trim4 hold hold_b bias_en
-+      range_low range_low_b src_en_b0 src_en_b1 src_en_b2 src_en_b3 snk_en0 snk_en1 snk_en2 snk_en3 ctrl
+xctrl  bias_en hold hold_b lg pd range_low range_low_b rdy snk_en0 snk_en1 snk_en2 snk_en3
++      src_en_b0 src_en_b1 src_en_b2 src_en_b3 trim0 trim1 trim2 trim3 trim4 vss vdd ctrl
 xpair  apd summ sumr outp outn fbp fbn vbp vbc hold hold_b range_low range_low_b
 +      vcm vdd vss tia_pair
 xdac   sumr vbtp vbtn src_en_b0 src_en_b1 src_en_b2 src_en_b3
