@@ -230,11 +230,11 @@ proc slack {work results liberty corner sdc} {
 # The benches simulate the netlist that make netlists routed. It must be the
 # one that this run routes, or the rows here would time another circuit.
 proc same_netlist {cdl simulated} {
-    set flow [routed::wrap [read_file $cdl] ctrl $routed::ports [file tail $cdl]]
+    set flow [routed::netlist [read_file $cdl] [file tail $cdl]]
     if {$flow ne [read_file $simulated]} {
         error "the routed netlist of this run differs from $simulated: run make netlists"
     }
-    set count [regexp -all -line {^X} [read_file $cdl]]
+    set count [regexp -all -line -nocase {^x} [read_file $cdl]]
     puts "# $count cells, the same netlist as $simulated"
 }
 

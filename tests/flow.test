@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# flow.test   KLayout DRC count of the flow bench
+# flow.test   DRC count and routed netlist of the flow bench
 # ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import tcltest::*
@@ -64,6 +64,29 @@ test drc-garbled {a marker without its multiplicity is an error} -body {
 test drc-empty {an empty report is an error} -body {
     flow_bench eval [list drc_markers ""]
 } -returnCodes error -result {not a whole KLayout report database}
+
+# ---- routed netlist against the simulated one ------------------------------
+set routed [file join $cases routed_ctrl.cdl]
+
+proc simulated {name text} {
+    makeFile $text $name
+    return [file join [tcltest::temporaryDirectory] $name]
+}
+
+test netlist-same {the CDL of this run under its banner is the simulated netlist} -setup {
+    set text [flow_bench eval [list routed::read_text $routed]]
+    set built [simulated ctrl_same.spice [flow_bench eval [list routed::netlist $text routed_ctrl.cdl]]]
+} -body {
+    flow_bench eval [list same_netlist $routed $built]
+} -output "# 2 cells, the same netlist as [file join [tcltest::temporaryDirectory] ctrl_same.spice]\n"
+
+test netlist-differ {a simulated netlist of another routing is an error} -setup {
+    set text [flow_bench eval [list routed::read_text $routed]]
+    set other [string map {sg13g2_inv_1 sg13g2_inv_2} $text]
+    set built [simulated ctrl_other.spice [flow_bench eval [list routed::netlist $other routed_ctrl.cdl]]]
+} -body {
+    flow_bench eval [list same_netlist $routed $built]
+} -returnCodes error -match glob -result {the routed netlist of this run differs from *ctrl_other.spice: run make netlists}
 
 interp delete flow_bench
 cleanupTests
