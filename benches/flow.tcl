@@ -238,6 +238,16 @@ proc same_netlist {cdl simulated} {
     puts "# $count cells, the same netlist as $simulated"
 }
 
+# The GDS of this run is the one that the DRC reads, and build/gds/ctrl.gds
+# the one that the macro places. The GDS header holds the time of writing,
+# so the two placements are compared as DEF.
+proc same_layout {def built} {
+    if {[read_file $def] ne [read_file $built]} {
+        error "the routed layout of this run differs from $built: run make netlists"
+    }
+    puts "# the same layout as $built"
+}
+
 # ---- bench -----------------------------------------------------------------
 # Sourced by another script, this file only defines its procedures.
 if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
@@ -275,6 +285,8 @@ try {
     }
 
     same_netlist [file join $results 6_final.cdl] [file join $root build cells ctrl.spice]
+    same_layout [file join $results 6_final.def] \
+        [file join $root build route results ihp-sg13g2 ctrl base 6_final.def]
     set count [violations $reports $logs]
     incr count [drc_violations [file join $reports 6_drc.lyrdb] \
         [read_rule_names [file join $root flow density_rules.txt]]]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# flow.test   DRC count and routed netlist of the flow bench
+# flow.test   DRC count, routed netlist and layout of the flow bench
 # ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import tcltest::*
@@ -87,6 +87,20 @@ test netlist-differ {a simulated netlist of another routing is an error} -setup 
 } -body {
     flow_bench eval [list same_netlist $routed $built]
 } -returnCodes error -match glob -result {the routed netlist of this run differs from *ctrl_other.spice: run make netlists}
+
+test layout-same {an equal DEF is the same layout} -setup {
+    set one [makeFile "DESIGN ctrl ;\nEND DESIGN" one.def]
+    set two [makeFile "DESIGN ctrl ;\nEND DESIGN" two.def]
+} -body {
+    flow_bench eval [list same_layout $one $two]
+} -output "# the same layout as [file join [tcltest::temporaryDirectory] two.def]\n"
+
+test layout-differ {a DEF of another placement is an error} -setup {
+    set one [makeFile "DESIGN ctrl ;\n- _06_ sg13g2_inv_1 + PLACED ( 0 0 ) N ;" one.def]
+    set two [makeFile "DESIGN ctrl ;\n- _06_ sg13g2_inv_1 + PLACED ( 480 0 ) N ;" two.def]
+} -body {
+    flow_bench eval [list same_layout $one $two]
+} -returnCodes error -match glob -result {the routed layout of this run differs from *two.def: run make netlists}
 
 interp delete flow_bench
 cleanupTests
