@@ -15,7 +15,7 @@ proc need_file {path} {
 }
 
 proc read_file {path} {
-    return [routed::read_text [need_file $path]]
+    return [ngspice::read_text [need_file $path]]
 }
 
 # The last count that a log line gives, such as "Number of violations = 0."

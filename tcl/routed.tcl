@@ -5,14 +5,9 @@
 package require Tcl 8.6
 package provide rumap_routed 1.0
 
-namespace eval ::routed {}
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
-proc ::routed::read_text {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
+namespace eval ::routed {}
 
 # ---- ports and instance ----------------------------------------------------
 # Words of every line that starts with the pattern, continuation lines joined
@@ -70,8 +65,8 @@ proc ::routed::main {argv} {
     }
     lassign $argv cdl macro out
     try {
-        set text [read_text $cdl]
-        check_order $text [read_text $macro]
+        set text [ngspice::read_text $cdl]
+        check_order $text [ngspice::read_text $macro]
     } on error message {
         puts stderr "error: $message"
         return 1

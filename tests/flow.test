@@ -74,14 +74,14 @@ proc simulated {name text} {
 }
 
 test netlist-same {the CDL of this run under its banner is the simulated netlist} -setup {
-    set text [flow_bench eval [list routed::read_text $routed]]
+    set text [flow_bench eval [list ngspice::read_text $routed]]
     set built [simulated ctrl_same.spice [flow_bench eval [list routed::netlist $text routed_ctrl.cdl]]]
 } -body {
     flow_bench eval [list same_netlist $routed $built]
 } -output "# 2 cells, the same netlist as [file join [tcltest::temporaryDirectory] ctrl_same.spice]\n"
 
 test netlist-differ {a simulated netlist of another routing is an error} -setup {
-    set text [flow_bench eval [list routed::read_text $routed]]
+    set text [flow_bench eval [list ngspice::read_text $routed]]
     set other [string map {sg13g2_inv_1 sg13g2_inv_2} $text]
     set built [simulated ctrl_other.spice [flow_bench eval [list routed::netlist $other routed_ctrl.cdl]]]
 } -body {
