@@ -5,6 +5,12 @@
 * ---- trim code to pins -----------------------------------------------------
 * code is signed, -15 to 15; trim4 high for negative codes
 .param code      = 0
+.param trim_mag  = {min(abs(code), 15)}
+.param trim_b0   = {trim_mag - 2*floor(trim_mag/2)}
+.param trim_b1   = {floor(trim_mag/2) - 2*floor(trim_mag/4)}
+.param trim_b2   = {floor(trim_mag/4) - 2*floor(trim_mag/8)}
+.param trim_b3   = {floor(trim_mag/8)}
+.param trim_sign = {code < 0 ? 1 : 0}
 
 * ---- gain range ------------------------------------------------------------
 * lg = 1 selects the low range; a deck sets it after this file. At
@@ -20,14 +26,18 @@ xinv2 out mid vddl vss sg13g2_inv_1
 .ends drive
 
 .subckt trim_drive trim0 trim1 trim2 trim3 trim4 vddl vss
-* The code is a voltage on kin, so a DC sweep of vcode steps through the
-* codes from one solution to the next, while .param code sets it elsewhere.
-vcode kin vss {code}
-bb0 s0 vss v = {vdd}*(min(floor(abs(v(kin)) + 0.5), 15) - 2*floor(min(floor(abs(v(kin)) + 0.5), 15)/2))
-bb1 s1 vss v = {vdd}*(floor(min(floor(abs(v(kin)) + 0.5), 15)/2) - 2*floor(min(floor(abs(v(kin)) + 0.5), 15)/4))
-bb2 s2 vss v = {vdd}*(floor(min(floor(abs(v(kin)) + 0.5), 15)/4) - 2*floor(min(floor(abs(v(kin)) + 0.5), 15)/8))
-bb3 s3 vss v = {vdd}*floor(min(floor(abs(v(kin)) + 0.5), 15)/8)
-bb4 s4 vss v = {vdd}*(v(kin) < -0.5 ? 1 : 0)
+* Each bit is a source of 0 or 1 V, scaled to vdd by a linear source, so a
+* bench can set the code with alter, without expanding the netlist again.
+vb0 b0 vss {trim_b0}
+vb1 b1 vss {trim_b1}
+vb2 b2 vss {trim_b2}
+vb3 b3 vss {trim_b3}
+vb4 b4 vss {trim_sign}
+es0 s0 vss b0 vss {vdd}
+es1 s1 vss b1 vss {vdd}
+es2 s2 vss b2 vss {vdd}
+es3 s3 vss b3 vss {vdd}
+es4 s4 vss b4 vss {vdd}
 xd0 s0 trim0 vddl vss drive
 xd1 s1 trim1 vddl vss drive
 xd2 s2 trim2 vddl vss drive

@@ -49,11 +49,21 @@ set levels {
 }
 
 # One DC solve at the code held in the vector kv, with its results. The
-# code is the value of the harness's code source, so it changes without
-# expanding the netlist again; every op still starts cold.
+# code is set on the harness's bit sources, so it changes without expanding
+# the netlist again; every op still starts cold.
 proc solve {} {
     global probes levels units
-    set text "  alter @v.xtb.xtrim.vcode\[dc\] = \$&kv
+    set text "  let magnitude = abs(kv)
+  let bit = magnitude - 2*floor(magnitude/2)
+  alter @v.xtb.xtrim.vb0\[dc\] = \$&bit
+  let bit = floor(magnitude/2) - 2*floor(magnitude/4)
+  alter @v.xtb.xtrim.vb1\[dc\] = \$&bit
+  let bit = floor(magnitude/4) - 2*floor(magnitude/8)
+  alter @v.xtb.xtrim.vb2\[dc\] = \$&bit
+  let bit = floor(magnitude/8)
+  alter @v.xtb.xtrim.vb3\[dc\] = \$&bit
+  let bit = kv lt 0
+  alter @v.xtb.xtrim.vb4\[dc\] = \$&bit
   op
   let offset = v(outp) - v(outn)
   let rdy_v = v(xtb.xdut.xcore.rdy)
