@@ -110,11 +110,21 @@ schematic::note 60 [expr {$y-80}] "vbtn: one PT unit into an NT diode"
 schematic::pmos MTP 100 $y vbtn vbtp vdd vdd 1u 4u 1
 schematic::nmos MTN 300 $y vbtn vbtn vss vss 1u 4u 1
 incr y 200
-schematic::note 60 [expr {$y-80}] "Reference kick: pulls vbtp low while node a is low"
-schematic::pmos MKP 100 $y kick vbp vdd vdd 0.5u 4u 1
-schematic::nmos MKN 300 $y kick a vss vss 0.5u 1u 1
-schematic::nmos MK1 500 $y vbtp kick kn vss 1u 0.5u 1
-schematic::nmos MK2 700 $y kn bias_en vss vss 1u 0.5u 1
+schematic::note 60 [expr {$y-80}] "Kick threshold: MKQ gives Q3 about I_U/110, a fifteenth of the current in Q1, so kref sits 50 to 85 mV below node a"
+schematic::pmos MKQ 100 $y kref vbp vdd vdd 0.5u 4u 1
+pnp Q3 300 $y vss vss kref
+incr y 200
+schematic::note 60 [expr {$y-80}] "Kick detector: node a against kref on a 3 uA tail (MKT). MKA is twice MKR, so the kick lets go with node a near kref. MKS sinks a fifth of the tail and holds kick low while MKR carries less."
+schematic::nmos MKT 100 $y kt n1 vss vss 1.5u 2u 1
+schematic::nmos MKA 300 $y vdd a kt vss 2u 1u 1
+schematic::nmos MKR 500 $y kd kref kt vss 1u 1u 1
+schematic::pmos MKD 700 $y kd kd vdd vdd 1u 1u 1
+schematic::pmos MKM 900 $y kick kd vdd vdd 1u 1u 1
+schematic::nmos MKS 1100 $y kick n1 vss vss 0.5u 2u 1
+incr y 200
+schematic::note 60 [expr {$y-80}] "Reference kick: pulls vbtp low while node a is below the threshold"
+schematic::nmos MK1 100 $y vbtp kick kn vss 1u 0.5u 1
+schematic::nmos MK2 300 $y kn bias_en vss vss 1u 0.5u 1
 
 # start-up and ready
 incr y 200
