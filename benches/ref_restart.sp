@@ -112,18 +112,22 @@ foreach k 15 0 -15
   op
   let a_normal = v(xbias.a)
   let vbtp_normal = v(vbtp)
-  let sweep_from = vbtp_normal + 0.02
+  let sweep_from = vbtp_normal
+  let check_from = vbtp_normal + 0.02
   let sweep_to = v(vdd)
   let vbtp_high = vbtp_normal + 0.1
   set a_normal_s = $&a_normal
   set vbtp_high_s = $&vbtp_high
+  set check_from_s = $&check_from
   echo "code $k: normal node a $&a_normal V, vbtp $&vbtp_normal V"
 
-* Map of states: vbtp forced above its normal level. Where the current into
-* the source turns from positive to negative the generator holds vbtp by
-* itself, a second state, which a DC solve can land in. Its node a counts
-* against the row, and the transient starts there, or 0.1 V above the
-* normal level where there is none.
+* Map of states: vbtp forced from its normal level up to vdd. Where the
+* current into the source turns from positive to negative more than 20 mV
+* above the normal level, the generator holds vbtp by itself in a second
+* state, which a DC solve can land in. Its node a counts against the row,
+* and the transient starts there, or 0.1 V above the normal level where
+* there is none. The sweep begins on the normal state because a first
+* point far above it may not converge.
   alter rforce = 1e-3
   delete all
   save i(vforce) vbtp xbias.a
@@ -134,8 +138,8 @@ foreach k 15 0 -15
   let points = length(drive)
   let j = 1
   while j < points
-    if drive[j-1] > 0
-      if drive[j] <= 0
+    if drive[j-1] > 0 & drive[j] <= 0
+      if v(vbtp)[j] > $check_from_s
         let vbtp_start = v(vbtp)[j]
         let a_state = v(xbias.a)[j]
         let a_error_mv = abs(a_state - $a_normal_s)*1e3
