@@ -44,3 +44,23 @@ proc port_label {name layer x y} {
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
 }
+
+# Magic's GDS leaves out EXTBlock (111/0) of rppd, without which it is no
+# resistor. It is added to the resistor cells, over the poly and the
+# resistor body grown by 0.18 um.
+proc resistor_layers {gds} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+grow = int(round(0.18 / layout.dbu))
+poly, body, extblock = layout.layer(5, 0), layout.layer(128, 0), layout.layer(111, 0)
+for cell in layout.each_cell():
+    if "rppd" in cell.name:
+        resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
+        cell.shapes(extblock).insert(resistor.merged().sized(grow))
+layout.write(sys.argv[1])
+} $gds
+}
