@@ -41,7 +41,7 @@ all: netlists channel
 # The tools are looked up when make reads this file, so a missing one stops
 # make before anything is built or simulated, also under -j.
 need_netlists       = xschem tclsh yosys openroad
-need_layout         = magic
+need_layout         = magic klayout
 need_channel        = $(need_netlists) $(need_layout) signoff ngspice
 need_all            = $(need_channel)
 need_model          = $(need_channel) iverilog
@@ -122,11 +122,12 @@ build/cells/tia_pair.spice: build/cells/tia.spice spice/tia_pair.spice
 	@echo "netlist  $@"
 
 # ---- drawn blocks ----------------------------------------------------------
-# Magic writes the GDS, and for the pair KLayout's Python module then adds
-# the resistor layers, both into one log. The script is sourced from stdin
-# because Magic exits 0 after a script given on its command line has failed,
-# and a GDS written before the failure would pass for a good one.
-DRAWN        = tia_pair trim_dac
+# Magic writes the GDS, and for the pair and the generator KLayout's Python
+# module then adds the resistor layers, both into one log. The script is
+# sourced from stdin because Magic exits 0 after a script given on its
+# command line has failed, and a GDS written before the failure would pass
+# for a good one.
+DRAWN        = tia_pair trim_dac cgm_bias
 MAGIC_SOURCE = if {[catch {source layout/$(1).tcl} message]} {puts stderr "error: $$message"; exit 1}
 
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -135,6 +136,14 @@ layout: $(DRAWN:%=build/gds/%.gds)
 .NOTPARALLEL: layout
 
 build/gds/trim_dac.gds: layout/draw.tcl
+build/gds/cgm_bias.gds: layout/draw.tcl build/layout/cgm_bias/pnp.gds
+
+# The generator's pnpMPA is the kit's KLayout PCell, which Magic places.
+build/layout/cgm_bias/pnp.gds: layout/pnp.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(call logged,pcell,$@,$(LOGS)/klayout_pnp.log,KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    klayout -zz -r layout/pnp.py -rd out=$@ && { test -s $@ || { echo "layout/pnp.py wrote no $@"; exit 1; }; })
 
 define layout_rule
 build/gds/$(1).gds: layout/$(1).tcl
