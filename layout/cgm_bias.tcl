@@ -264,24 +264,24 @@ set resistors [list \
     $dummy_r \
 ]
 
-# PT units: 16 a row between dummies. MX rows outside, MA and MB rows in
-# ABBA order mirrored row to row, the vbtn and timer units in the middle row.
+# PT units: 17 a row between dummies. MX rows outside, MA and MB rows in
+# ABBA order mirrored row to row, the vbtn and timer units and three
+# dummies down the middle column.
 set pt_dummy [list $unit vdd vdd vdd]
 proc pt {drain} {
     return [list $::unit $drain vbtp vdd]
 }
 set pt_rows {}
-foreach kind {x x ab ba mid ab ba x x} {
+foreach kind {x x ab ba ab ba x x} middle {- tsrc tsrc vbtn - tsrc tsrc -} {
     set row [list $pt_dummy]
     for {set k 0} {$k < 16} {incr k} {
+        if {$k == 8} {
+            lappend row [expr {$middle eq "-" ? $pt_dummy : [pt $middle]}]
+        }
         switch $kind {
-            x   {lappend row [pt xc]}
-            ab  {lappend row [pt [lindex {a b b a} [expr {$k % 4}]]]}
-            ba  {lappend row [pt [lindex {b a a b} [expr {$k % 4}]]]}
-            mid {
-                set drain [lindex {- - - - - tsrc tsrc vbtn tsrc tsrc - - - - - -} $k]
-                lappend row [expr {$drain eq "-" ? $pt_dummy : [pt $drain]}]
-            }
+            x  {lappend row [pt xc]}
+            ab {lappend row [pt [lindex {a b b a} [expr {$k % 4}]]]}
+            ba {lappend row [pt [lindex {b a a b} [expr {$k % 4}]]]}
         }
     }
     lappend row $pt_dummy
@@ -294,10 +294,9 @@ set bands {}
 proc band_add {name kind devices {ring {}}} {
     lappend ::bands [list $name $kind $devices $ring]
 }
-band_add logic_n nmos [list {*}$logic_n {gap 3.0} {*}$kick_n]
-band_add logic_p pmos [list {*}$core_p {gap 3.0} {*}$logic_p {gap 3.0} {*}$kick_p] {0 8}
+band_add core_n nmos [list {*}$core_n {gap 3.0} {*}$switches {*}$ota {gap 1.0} {*}$logic_n {gap 3.0} {*}$kick_n] {0 11}
+band_add core_p pmos [list {*}$core_p {gap 3.0} {*}$logic_p {gap 3.0} {*}$kick_p] {0 8}
 band_add diodes nmos [list $qd $q2 $q2 $q2 $q2 $q1 $q2 $q2 $q2 $q2 $qd {gap 3.0} [list $pnp kref]]
-band_add core_n nmos [list {*}$core_n {gap 3.0} {*}$switches {*}$ota] {0 11}
 band_add resistors nmos $resistors
 set index 0
 foreach row $pt_rows {
@@ -347,6 +346,15 @@ proc terminals {cell x nets} {
     }
 }
 
+# The PT units share their NWell at the trim DAC's pitch. Resistors keep
+# their grown EXTBlock 0.34 um apart.
+proc spacing {band cell} {
+    if {[string match pt_* $band]} {
+        return 0.3
+    }
+    return [expr {[dict get $::geometry $cell type] eq "res" ? 0.7 : $::gap}]
+}
+
 set placed [dict create]
 set width 0.0
 foreach band $bands {
@@ -364,7 +372,7 @@ foreach band $bands {
         set xc [expr {$x - $bx0}]
         lappend items [list $cell $xc [lrange $device 1 end]]
         set height [expr {max($height, $by1 - $by0)}]
-        set x [expr {$xc + $bx1 + ([dict get $geometry $cell type] eq "res" ? 1.0 : $gap)}]
+        set x [expr {$xc + $bx1 + [spacing $name $cell]}]
     }
     dict set placed $name [dict create items $items height $height right [expr {$x - $gap}]]
     set width [expr {max($width, $x)}]
@@ -590,7 +598,7 @@ foreach band $bands {
         while {[llength [lmap xt $taps {expr {abs($xt - $free) < 0.7 ? 1 : [continue]}}]]} {
             set free [expr {$free + 0.1}]
         }
-        if {$ring ne "" && $free > $ring_right - 0.5 && $free < $strip + 0.5} {
+        if {($ring ne "" && $free > $ring_right - 0.5 && $free < $strip + 0.5) || $free > $right - 0.3} {
             continue
         }
         stack $free $y_tie 1 3
@@ -614,7 +622,8 @@ foreach band $bands {
         rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
     }
     set cursor [expr {$top + ($ring eq "" ? 0.6 : 1.6)}]
-    puts [format "band %-10s y %6.2f to %6.2f, x to %6.2f" $name $y_tie $top $right]
+    puts [format "band %-10s y %6.2f to %6.2f, x to %6.2f, levels %d under and %d over" \
+        $name $y_tie $top $right $count_down $count_up]
 }
 set y_devices $cursor
 
