@@ -117,8 +117,9 @@ set segment  [resistor 20.95]
 
 # ---- band contents ---------------------------------------------------------
 # A device is {cell net net net}: drain gate source for MOS, head foot for a
-# resistor, emitter for a pnp (base and collector are vss). A gap of its own
-# is {gap width}. Names ending in # are nets of one band alone.
+# resistor, emitter for a pnp (base and collector are vss). {gap width}
+# leaves room, {at x} moves on to x. Names ending in # are nets of one band
+# alone.
 proc n {w l d g s} {
     return [list [mos nmos $w $l] $d $g $s]
 }
@@ -295,7 +296,7 @@ proc band_add {name kind devices {ring {}}} {
     lappend ::bands [list $name $kind $devices $ring]
 }
 band_add core_n nmos [list {*}$core_n {gap 3.0} {*}$switches {*}$ota {gap 1.0} {*}$logic_n {gap 3.0} {*}$kick_n] {0 11}
-band_add core_p pmos [list {*}$core_p {gap 3.0} {*}$logic_p {gap 3.0} {*}$kick_p] {0 8}
+band_add core_p pmos [list {*}$core_p {at 62.0} {*}$logic_p {gap 3.0} {*}$kick_p] {0 8}
 band_add diodes nmos [list $qd $q2 $q2 $q2 $q2 $q1 $q2 $q2 $q2 $q2 $qd {gap 3.0} [list $pnp kref]]
 band_add resistors nmos $resistors
 set index 0
@@ -327,7 +328,8 @@ proc terminals {cell x nets} {
             return [list \
                 [list $drain [expr {$x + [dict get $geometry left]}] $y_drain down] \
                 [list $source [expr {$x + [dict get $geometry right]}] $y_source down] \
-                [list $gate [expr {$x + [dict get $geometry pad_x]}] [expr {[dict get $geometry pad_y] - $by0}] up]]
+                [list $gate [expr {$x + [dict get $geometry pad_x]}] [expr {[dict get $geometry pad_y] - $by0}] \
+                    [expr {$gate eq $source ? "strap" : "up"}]]]
         }
         res {
             lassign $nets head foot
@@ -363,9 +365,15 @@ foreach band $bands {
     set items {}
     set height 0.0
     foreach device $devices {
-        if {[lindex $device 0] eq "gap"} {
-            set x [expr {$x + [lindex $device 1]}]
-            continue
+        switch [lindex $device 0] {
+            gap {
+                set x [expr {$x + [lindex $device 1]}]
+                continue
+            }
+            at {
+                set x [expr {max($x, [lindex $device 1])}]
+                continue
+            }
         }
         set cell [lindex $device 0]
         lassign [dict get $geometry $cell bbox] bx0 by0 bx1 by1
@@ -390,7 +398,7 @@ dict for {name band} $placed {
         lassign $item cell x nets
         foreach terminal [terminals $cell $x $nets] {
             lassign $terminal net xt yt side
-            if {[string index $net end] eq "#"} {
+            if {[string index $net end] eq "#" || $side eq "strap"} {
                 continue
             }
             dict set sides $net $name,$side 1
@@ -462,6 +470,26 @@ load cgm_bias -silent
 box 0 0 0 0
 
 # ---- tracks ----------------------------------------------------------------
+# A track reaches its net's spine. Of the supplies' spines, which the tie
+# strips join, only the nearest.
+proc reached {net xs} {
+    if {![dict exists $::spine $net]} {
+        return {}
+    }
+    set spines [dict get $::spine $net]
+    if {[llength $spines] == 1} {
+        return $spines
+    }
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set best [lindex $spines 0]
+    foreach x $spines {
+        if {abs($x - $centre) < abs($best - $centre)} {
+            set best $x
+        }
+    }
+    return [list $best]
+}
+
 # Levels under and over a band are filled from the west, one net a run, so
 # short runs share a level.
 proc levels {runs} {
@@ -501,7 +529,9 @@ foreach band $bands {
         lassign $item cell x nets
         foreach terminal [terminals $cell $x $nets] {
             lassign $terminal net xt yt side
-            dict lappend spots $side,$net $xt
+            if {$side ne "strap"} {
+                dict lappend spots $side,$net $xt
+            }
         }
     }
     set lists [dict create down {} up {}]
@@ -510,10 +540,15 @@ foreach band $bands {
         if {$side eq "down" && $net eq $supply} {
             continue
         }
-        if {[dict exists $spine $net]} {
-            lappend xs {*}[dict get $spine $net]
-        }
+        lappend xs {*}[reached $net $xs]
         dict lappend lists $side [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    if {[info exists ::env(BIAS_DEBUG)] && $name eq $::env(BIAS_DEBUG)} {
+        foreach side {down up} {
+            foreach run [lsort -real -index 1 [dict get $lists $side]] {
+                puts "run $side $run"
+            }
+        }
     }
     lassign [levels [dict get $lists down]] count_down level_down
     lassign [levels [dict get $lists up]] count_up level_up
@@ -542,6 +577,14 @@ foreach band $bands {
         foreach terminal [terminals $cell $x $nets] {
             lassign $terminal net xt yt side
             set yt [expr {$y_base + $yt}]
+            if {$side eq "strap"} {
+                set x_source [expr {$x + [dict get $geometry $cell right]}]
+                set y_stripe [expr {$y_base + [dict get $geometry $cell stripe_y] - $by0}]
+                rect m1 [expr {$x_source - 0.15}] $y_stripe [expr {$x_source + 0.15}] [expr {$yt + 0.105}]
+                rect m1 $xt [expr {$yt - 0.105}] $x_source [expr {$yt + 0.105}]
+                rect m2 [expr {$xt - 0.14}] [expr {$yt - 0.145}] [expr {$xt + 0.14}] [expr {$yt + 0.5}]
+                continue
+            }
             if {$side eq "down"} {
                 set level [expr {$net eq $supply ? -1 : [dict get $level_down $net]}]
                 set ytrack [expr {$y_tie + 0.6 * ($level + 1)}]
@@ -609,12 +652,11 @@ foreach band $bands {
     # Metal3 tracks, each reaching its spines
     dict for {key xs} $tracks {
         lassign [split $key ,] net y
-        if {[dict exists $spine $net]} {
-            foreach x [dict get $spine $net] {
-                lappend xs $x
-                cut 3 $x $y
-                dict lappend reach $net,$x $y
-            }
+        set ends [expr {$y == $y_tie ? [dict get $spine $net] : [reached $net $xs]}]
+        foreach x $ends {
+            lappend xs $x
+            cut 3 $x $y
+            dict lappend reach $net,$x $y
         }
         set xs [lsort -real $xs]
         set low [lindex $xs 0]
