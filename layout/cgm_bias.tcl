@@ -256,13 +256,13 @@ set q2 [list $pnp q2]
 set dummy_r [list $segment vss vss]
 set branch_a [chain ra 20.95 20 a vss {4 ta}]
 set branch_b [chain rb 20.95 20 b vss {4 tb}]
+set strings [interleave [string repeat ABBA 10] A $branch_a B $branch_b]
 set resistors [list \
+    $dummy_r {*}[lrange $strings 0 19] \
     $dummy_r [list [resistor 6.2] nr vss] $dummy_r \
     [list [resistor 16.5] xc xc_low] [list [resistor 4.6] xc_low vss] \
     {*}[chain r1 22 2 b q2] \
-    $dummy_r \
-    {*}[interleave [string repeat ABBA 10] A $branch_a B $branch_b] \
-    $dummy_r \
+    {*}[lrange $strings 20 end] $dummy_r \
 ]
 
 # PT units: 17 a row between dummies. MX rows outside, MA and MB rows in
@@ -417,26 +417,19 @@ claim vss 1.4
 claim vdd [expr {$x1 - 1.4}]
 claim vss [expr {$x1 - 0.8}]
 
-# Capacitor plates: CDP in the west, CDC and CT stacked in the east
+# Capacitor plates in a row under the north edge, west to east
 set cdp [capacitor 52]
 set cdc [capacitor 37]
 set ct  [capacitor 16]
-set half_cdp [lindex [dict get $geometry $cdp bbox] 2]
-set half_cdc [lindex [dict get $geometry $cdc bbox] 2]
-set half_ct  [lindex [dict get $geometry $ct bbox] 2]
-set x_cdp [expr {0.3 + $half_cdp}]
-set x_cdc [expr {$x1 - 0.3 - $half_cdc}]
-set x_ct  [expr {$x1 - 0.3 - $half_ct}]
-proc grid {x} {
-    return [expr {0.6 * round($x / 0.6)}]
+set plates {}
+set x 0.3
+foreach cell [list $cdp $cdc $ct] nets {{vdd vbp} {vbc vss} {tmr vss}} {
+    set half [lindex [dict get $geometry $cell bbox] 2]
+    lappend plates $cell [expr {$x + $half}] {*}$nets
+    set x [expr {$x + 2 * $half + 1.2}]
 }
-set plate_spines [list \
-    $cdp $x_cdp vdd [grid [expr {$x_cdp - 6.0}]] vbp [grid [expr {$x_cdp + 6.0}]] \
-    $cdc $x_cdc vbc [grid [expr {$x_cdc - 6.0}]] vss [grid [expr {$x_cdc + 6.0}]] \
-    $ct  $x_ct  tmr [grid [expr {$x_ct - 3.0}]]  vss [grid [expr {$x_ct + 3.0}]]]
-foreach {cell x upper x_upper lower x_lower} $plate_spines {
-    claim $upper $x_upper
-    claim $lower $x_lower
+if {$x - 1.2 > $x1 - 0.3} {
+    error "the capacitors need [format %.1f [expr {$x - 1.5}]] um, the bands [format %.1f $x1]"
 }
 
 set wanted {}
@@ -683,32 +676,62 @@ foreach ring $rings {
 
 # ---- decoupling capacitors -------------------------------------------------
 # Each plate leaves across the north edge: the bottom plate (Metal5) through
-# a tab, the top plate (TopMetal1) through TopVia1 onto a Metal5 island,
-# both onto a spine. CT sits under CDC with its tabs facing south.
-proc plates {cell x edge direction upper x_upper lower x_lower} {
+# a tab, the top plate (TopMetal1) through TopVia1 onto a Metal5 island.
+# Metal4 stubs take both down to Metal3 straps of their own height above the
+# bands, and the straps run to the spines.
+proc free_slot {x} {
+    set slot [expr {round($x / 0.6)}]
+    while {$slot in $::taken || ($slot - 1) in $::taken || ($slot + 1) in $::taken} {
+        incr slot
+    }
+    lappend ::taken $slot
+    return [expr {$slot * 0.6}]
+}
+
+proc plate {cell x edge upper lower} {
     set half [lindex [dict get $::geometry $cell bbox] 2]
-    set y [expr {$edge - $direction * $half}]
     lassign [dict get $::geometry $cell bbox] bx0 by0
-    setbox [expr {$x + $bx0}] [expr {$y + $by0}] [expr {$x + $bx0}] [expr {$y + $by0}]
+    setbox [expr {$x + $bx0}] [expr {$edge - 2 * $half}] [expr {$x + $bx0}] [expr {$edge - 2 * $half}]
     getcell $cell
-    set y_island [expr {$edge + $direction * 2.3}]
-    set y_tab [expr {$edge + $direction * 0.6}]
-    set y_end [expr {$edge + $direction * 3.0}]
-    rect m6 [expr {$x_upper - 1.0}] $y [expr {$x_upper + 1.0}] $y_end
+    set x_upper [free_slot [expr {$x - 3.0}]]
+    set x_lower [free_slot [expr {$x + 3.0}]]
+    set y_island [expr {$edge + 2.3}]
+    set y_tab [expr {$edge + 0.6}]
+    rect m6 [expr {$x_upper - 1.0}] [expr {$edge - $half}] [expr {$x_upper + 1.0}] [expr {$edge + 3.0}]
     setbox [expr {$x_upper - 0.31}] [expr {$y_island - 0.31}] [expr {$x_upper + 0.31}] [expr {$y_island + 0.31}]
     sg13g2::via5_draw
     cut 4 $x_upper $y_island
-    rect m5 [expr {$x_lower - 0.5}] [expr {$edge - $direction * 0.2}] [expr {$x_lower + 0.5}] [expr {$edge + $direction * 0.9}]
+    rect m5 [expr {$x_lower - 0.5}] [expr {$edge - 0.2}] [expr {$x_lower + 0.5}] [expr {$edge + 0.9}]
     cut 4 $x_lower $y_tab
-    dict lappend ::reach $upper,$x_upper $y_island
-    dict lappend ::reach $lower,$x_lower $y_tab
+    return [list $upper $x_upper $y_island $lower $x_lower $y_tab]
 }
 
-set edge_north [expr {max($y_devices, 2 * $half_cdp + 4.0, 2 * $half_cdc + 2 * $half_ct + 10.0)}]
+set edge_north [expr {$y_devices + 0.5}]
 set y_north [expr {$edge_north + 3.6}]
-set edges [list $edge_north 1 $edge_north 1 [expr {$edge_north - 2 * $half_cdc - 1.2 - 2 * $half_ct}] -1]
-foreach {cell x upper x_upper lower x_lower} $plate_spines {edge direction} $edges {
-    plates $cell $x $edge $direction $upper $x_upper $lower $x_lower
+set straps [dict create]
+foreach {cell x upper lower} $plates {
+    foreach {net x_stub y_via} [plate $cell $x $edge_north $upper $lower] {
+        dict lappend straps $net [list $x_stub $y_via]
+    }
+}
+set level 0
+dict for {net stubs} $straps {
+    set y [expr {$edge_north + 0.9 + 0.6 * $level}]
+    set xs {}
+    foreach stub $stubs {
+        lassign $stub x_stub y_via
+        rect m4 [expr {$x_stub - 0.15}] [expr {min($y, $y_via) - 0.15}] \
+            [expr {$x_stub + 0.15}] [expr {max($y, $y_via) + 0.15}]
+        cut 3 $x_stub $y
+        lappend xs $x_stub
+    }
+    set x_spine [reached $net $xs]
+    cut 3 $x_spine $y
+    dict lappend reach $net,$x_spine $y
+    lappend xs $x_spine
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+    incr level
 }
 
 # ---- spines and pins -------------------------------------------------------
