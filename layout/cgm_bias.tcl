@@ -308,7 +308,7 @@ foreach row $pt_rows {
 # ---- terminals -------------------------------------------------------------
 # Devices are packed from x = x0, bottoms on one line. Each terminal is
 # {net x y side}, y relative to that line.
-set x0 4.0
+set x0 3.0
 set gap 0.6
 
 proc terminals {cell x nets} {
@@ -385,7 +385,7 @@ foreach band $bands {
     dict set placed $name [dict create items $items height $height right [expr {$x - $gap}]]
     set width [expr {max($width, $x)}]
 }
-set x1 [expr {$width + 3.4}]
+set x1 [expr {$width + 2.6}]
 
 # ---- spines ----------------------------------------------------------------
 # A net gets a spine when it meets more than one band side or is a port.
