@@ -2,11 +2,11 @@
 # cgm_bias.tcl   draws the constant-gm bias generator
 # ----------------------------------------------------------------------------
 # Devices stand in horizontal bands. Drains, sources, resistor feet and
-# diode bases drop in Metal2 to Metal3 tracks under their band, gates,
+# diode bases drop in Metal2 to Metal3 tracks under their band, while gates,
 # resistor heads and emitters rise to tracks over it. Tracks of one net in
-# different bands meet on a Metal4 spine. The decoupling capacitors lie
-# over the devices, under the pins of vdd and vss on the north edge. The
-# bias outputs leave on the south edge and the logic pins on the west edge.
+# different bands meet on a Metal4 spine. The decoupling capacitors lie in
+# one row over the northern bands. The kick detector takes the east end of
+# the three southern bands, so its sizes can change without moving the rest.
 
 set root [pwd]
 source [file join $root layout draw.tcl]
@@ -22,11 +22,11 @@ set geometry [dict create]
 
 # ---- device cells ----------------------------------------------------------
 # One finger a cell, with its gate contact on top. Geometry is read back
-# from the generator's port labels, relative to the cell origin.
-# Narrow devices with short gates keep their stripes on Metal1 alone,
-# because the kit's Via1 on a stripe lands too close to the gate pad's.
-# Their stripes are drawn down below the cell to a Via1 each, the drain's
-# nearer than the source's.
+# from the generator's port labels, relative to the cell origin. Narrow
+# devices with short gates keep their stripes on Metal1 alone, because the
+# kit's Via1 on a stripe lands too close to the gate pad's. Their stripes
+# run down below the cell to a Via1 each, the drain's nearer than the
+# source's.
 proc mos {kind w l} {
     set name [string map {. p} "bias_${kind}_w${w}_l${l}"]
     if {[dict exists $::geometry $name]} {
@@ -112,7 +112,6 @@ set mirror_p [mos pmos 5 0.5]
 set switch_n [mos nmos 5 0.3]
 set casc_n   [mos nmos 5 0.25]
 set low_n    [mos nmos 5 0.13]
-set half_p   [mos pmos 5 0.5]
 set segment  [resistor 20.95]
 
 # ---- band contents ---------------------------------------------------------
@@ -244,7 +243,7 @@ set dummy_p [list $mirror_p vdd vdd vdd]
 set mp1 [list $mirror_p n1 vbp vdd]
 set mp2 [list $mirror_p vbp vbp vdd]
 set core_p [list $dummy_p $mp1 $mp2 $mp2 $mp1 \
-    [list $mirror_p det vbp vdd] [list $mirror_p det vbp vdd] [list $half_p vbc vbp vdd] $dummy_p]
+    [list $mirror_p det vbp vdd] [list $mirror_p det vbp vdd] [list $mirror_p vbc vbp vdd] $dummy_p]
 
 # Bandgap diodes: Q1 between four Q2 on either side, dummies at the ends
 set qd [list $pnp vss]
@@ -389,7 +388,7 @@ set x1 [expr {$width + 2.6}]
 
 # ---- spines ----------------------------------------------------------------
 # A net gets a spine when it meets more than one band side or is a port.
-# vdd and vss have spines on both edges and under the capacitor tabs.
+# vdd and vss have one on each edge.
 set ports {vdd vss bias_en range_low_b vbp vbc vbtp vbtn rdy}
 set sides [dict create]
 set centre [dict create]
@@ -506,7 +505,6 @@ proc levels {runs} {
 
 set reach [dict create]
 set cursor 3.0
-set ties {}
 set rings {}
 
 foreach band $bands {
@@ -516,7 +514,6 @@ foreach band $bands {
     set right [dict get $placed $name right]
 
     # Runs of each net on each side
-    set runs [dict create down {} up {}]
     set spots [dict create]
     foreach item $items {
         lassign $item cell x nets
@@ -535,13 +532,6 @@ foreach band $bands {
         }
         lappend xs {*}[reached $net $xs]
         dict lappend lists $side [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    if {[info exists ::env(BIAS_DEBUG)] && $name eq $::env(BIAS_DEBUG)} {
-        foreach side {down up} {
-            foreach run [lsort -real -index 1 [dict get $lists $side]] {
-                puts "run $side $run"
-            }
-        }
     }
     lassign [levels [dict get $lists down]] count_down level_down
     lassign [levels [dict get $lists up]] count_up level_up
