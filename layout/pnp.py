@@ -1,12 +1,9 @@
 # ----------------------------------------------------------------------------
 # pnp.py   the kit's pnpMPA cell for the bias generator
 # ----------------------------------------------------------------------------
-# Magic's own pnpMPA generator writes a GDS in which its extraction finds
-# the base ring as substrate, so the bandgap diodes come from the kit's
-# KLayout PCell. Magic reads this file with gds readonly and places it.
-#
-# klayout -zz -r layout/pnp.py -rd out=build/layout/cgm_bias/pnp.gds
-# (KLAYOUT_PATH must name the kit's libs.tech/klayout)
+# Magic's own pnpMPA generator writes a GDS whose extraction takes the base
+# ring for substrate, so the bandgap diodes are the kit's KLayout PCell.
+# Magic reads this cell with gds readonly and places it as it is.
 import pya
 
 layout = pya.Layout()
