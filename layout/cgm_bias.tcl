@@ -119,11 +119,11 @@ set segment  [resistor 20.95]
 # resistor, emitter for a pnp (base and collector are vss). {gap width}
 # leaves room, {at x} moves on to x. Names ending in # are nets of one band
 # alone.
-proc n {w l d g s} {
-    return [list [mos nmos $w $l] $d $g $s]
+proc nmos {w l drain gate source} {
+    return [list [mos nmos $w $l] $drain $gate $source]
 }
-proc p {w l d g s} {
-    return [list [mos pmos $w $l] $d $g $s]
+proc pmos {w l drain gate source} {
+    return [list [mos pmos $w $l] $drain $gate $source]
 }
 
 # Series resistor of count segments, heads and feet joined in turn
@@ -166,59 +166,59 @@ proc interleave {pattern args} {
 
 # Power-down clamps, enable inverter, detector, ready timer and latch
 set logic_n [list \
-    [n 0.5 0.5  en_b bias_en vss] \
-    [n 0.5 0.5  det en_b vss] \
-    [n 0.5 0.13 detb det vss] \
-    [n 1   0.13 tmr en_b vss] \
-    [n 0.5 0.13 tmrb tmr vss] \
-    [n 0.5 0.13 rdy tmrb vss] \
-    [n 1   0.13 n1 en_b vss] \
-    [n 1   0.13 vbc en_b vss] \
-    [n 1   0.13 vbtn en_b vss] \
-    [n 2   0.5  vbp detb ks#] \
-    [n 2   1    ks# bias_en vss] \
-    [n 0.5 8    det bias_en vss] \
+    [nmos 0.5 0.5  en_b bias_en vss] \
+    [nmos 0.5 0.5  det en_b vss] \
+    [nmos 0.5 0.13 detb det vss] \
+    [nmos 1   0.13 tmr en_b vss] \
+    [nmos 0.5 0.13 tmrb tmr vss] \
+    [nmos 0.5 0.13 rdy tmrb vss] \
+    [nmos 1   0.13 n1 en_b vss] \
+    [nmos 1   0.13 vbc en_b vss] \
+    [nmos 1   0.13 vbtn en_b vss] \
+    [nmos 2   0.5  vbp detb ks#] \
+    [nmos 2   1    ks# bias_en vss] \
+    [nmos 0.5 8    det bias_en vss] \
 ]
 
 # Trim reference amplifier and the vbtn diode
 set ota [list \
     {gap 1.0} \
-    [n 2   1    oa tb tail] \
-    [n 2.5 0.5  tail n1 vss] \
-    [n 2   1    vbtp ta tail] \
+    [nmos 2   1    oa tb tail] \
+    [nmos 2.5 0.5  tail n1 vss] \
+    [nmos 2   1    vbtp ta tail] \
     {gap 1.0} \
-    [n 1   4    vbtn vbtn vss] \
+    [nmos 1   4    vbtn vbtn vss] \
 ]
 
 # Kick detector, kept at the east end of its bands
 set kick_n [list \
-    [n 1.5 2   kt n1 vss] \
-    [n 2   1   vdd a kt] \
-    [n 1   1   kd kref kt] \
-    [n 0.5 2   kick n1 vss] \
-    [n 1   0.5 vbtp kick kn#] \
-    [n 1   0.5 kn# bias_en vss] \
-    [n 0.5 0.5 kick en_b vss] \
+    [nmos 1.5 2   kt n1 vss] \
+    [nmos 2   1   vdd a kt] \
+    [nmos 1   1   kd kref kt] \
+    [nmos 0.5 2   kick n1 vss] \
+    [nmos 1   0.5 vbtp kick kn#] \
+    [nmos 1   0.5 kn# bias_en vss] \
+    [nmos 0.5 0.5 kick en_b vss] \
 ]
 set kick_p [list \
-    [p 0.5 4 kref vbp vdd] \
-    [p 1   1 kd kd vdd] \
-    [p 1   1 kick kd vdd] \
+    [pmos 0.5 4 kref vbp vdd] \
+    [pmos 1   1 kd kd vdd] \
+    [pmos 1   1 kick kd vdd] \
 ]
 
 set logic_p [list \
-    [p 0.5 0.5  en_b bias_en vdd] \
-    [p 1   0.13 detb det vdd] \
-    [p 1   0.13 tmr detb tsrc] \
-    [p 1   0.13 tmrb tmr vdd] \
-    [p 0.5 0.13 tmr tmrb keep#] \
-    [p 0.5 0.13 keep# en_b vdd] \
-    [p 1   0.13 rdy tmrb vdd] \
-    [p 1   0.13 vbp bias_en vdd] \
-    [p 1   0.13 vbtp bias_en vdd] \
+    [pmos 0.5 0.5  en_b bias_en vdd] \
+    [pmos 1   0.13 detb det vdd] \
+    [pmos 1   0.13 tmr detb tsrc] \
+    [pmos 1   0.13 tmrb tmr vdd] \
+    [pmos 0.5 0.13 tmr tmrb keep#] \
+    [pmos 0.5 0.13 keep# en_b vdd] \
+    [pmos 1   0.13 rdy tmrb vdd] \
+    [pmos 1   0.13 vbp bias_en vdd] \
+    [pmos 1   0.13 vbtp bias_en vdd] \
     {gap 1.0} \
-    [p 2   1    oa oa vdd] \
-    [p 2   1    vbtp oa vdd] \
+    [pmos 2   1    oa oa vdd] \
+    [pmos 2   1    vbtp oa vdd] \
 ]
 
 # Core mirror: MN1 and MN2 finger by finger, 2 : 8 about the centre
@@ -376,10 +376,10 @@ foreach band $bands {
         }
         set cell [lindex $device 0]
         lassign [dict get $geometry $cell bbox] bx0 by0 bx1 by1
-        set xc [expr {$x - $bx0}]
-        lappend items [list $cell $xc [lrange $device 1 end]]
+        set x_centre [expr {$x - $bx0}]
+        lappend items [list $cell $x_centre [lrange $device 1 end]]
         set height [expr {max($height, $by1 - $by0)}]
-        set x [expr {$xc + $bx1 + [spacing $name $cell]}]
+        set x [expr {$x_centre + $bx1 + [spacing $name $cell]}]
     }
     dict set placed $name [dict create items $items height $height right [expr {$x - $gap}]]
     set width [expr {max($width, $x)}]
@@ -396,12 +396,12 @@ dict for {name band} $placed {
     foreach item [dict get $band items] {
         lassign $item cell x nets
         foreach terminal [terminals $cell $x $nets] {
-            lassign $terminal net xt yt side
+            lassign $terminal net x_terminal y_terminal side
             if {[string index $net end] eq "#" || $side eq "strap"} {
                 continue
             }
             dict set sides $net $name,$side 1
-            dict lappend centre $net $xt
+            dict lappend centre $net $x_terminal
         }
     }
 }
@@ -518,9 +518,9 @@ foreach band $bands {
     foreach item $items {
         lassign $item cell x nets
         foreach terminal [terminals $cell $x $nets] {
-            lassign $terminal net xt yt side
+            lassign $terminal net x_terminal y_terminal side
             if {$side ne "strap"} {
-                dict lappend spots $side,$net $xt
+                dict lappend spots $side,$net $x_terminal
             }
         }
     }
@@ -558,14 +558,14 @@ foreach band $bands {
         setbox [expr {$x + $bx0}] [expr {$y_base}] [expr {$x + $bx0}] [expr {$y_base}]
         getcell $cell
         foreach terminal [terminals $cell $x $nets] {
-            lassign $terminal net xt yt side
-            set yt [expr {$y_base + $yt}]
+            lassign $terminal net x_terminal y_terminal side
+            set y_terminal [expr {$y_base + $y_terminal}]
             if {$side eq "strap"} {
                 set x_source [expr {$x + [dict get $geometry $cell right]}]
                 set y_stripe [expr {$y_base + [dict get $geometry $cell stripe_y] - $by0}]
-                rect m1 [expr {$x_source - 0.15}] $y_stripe [expr {$x_source + 0.15}] [expr {$yt + 0.105}]
-                rect m1 $xt [expr {$yt - 0.105}] $x_source [expr {$yt + 0.105}]
-                rect m2 [expr {$xt - 0.14}] [expr {$yt - 0.145}] [expr {$xt + 0.14}] [expr {$yt + 0.5}]
+                rect m1 [expr {$x_source - 0.15}] $y_stripe [expr {$x_source + 0.15}] [expr {$y_terminal + 0.105}]
+                rect m1 $x_terminal [expr {$y_terminal - 0.105}] $x_source [expr {$y_terminal + 0.105}]
+                rect m2 [expr {$x_terminal - 0.14}] [expr {$y_terminal - 0.145}] [expr {$x_terminal + 0.14}] [expr {$y_terminal + 0.5}]
                 continue
             }
             if {$side eq "down"} {
@@ -576,15 +576,15 @@ foreach band $bands {
             }
             set type [dict get $geometry $cell type]
             if {$type eq "pnp"} {
-                cut 1 $xt $yt
+                cut 1 $x_terminal $y_terminal
             } elseif {$side eq "down" && $type ne "res" && [dict get $geometry $cell drop] > 0} {
                 set y_stripe [expr {$y_base + [dict get $geometry $cell stripe_y] - $by0}]
-                rect m1 [expr {$xt - 0.13}] [expr {$yt - 0.15}] [expr {$xt + 0.13}] $y_stripe
-                cut 1 $xt $yt
+                rect m1 [expr {$x_terminal - 0.13}] [expr {$y_terminal - 0.15}] [expr {$x_terminal + 0.13}] $y_stripe
+                cut 1 $x_terminal $y_terminal
             }
-            rect m2 [expr {$xt - 0.1}] $yt [expr {$xt + 0.1}] $ytrack
-            cut 2 $xt $ytrack
-            dict lappend tracks $net,$ytrack $xt
+            rect m2 [expr {$x_terminal - 0.1}] $y_terminal [expr {$x_terminal + 0.1}] $ytrack
+            cut 2 $x_terminal $ytrack
+            dict lappend tracks $net,$ytrack $x_terminal
         }
     }
 
@@ -596,10 +596,10 @@ foreach band $bands {
     set strip $left
     if {$ring ne ""} {
         lassign $ring first last
-        lassign [lindex $items $first] ca xa
-        lassign [lindex $items $last] cb xb
-        set ring_left [expr {$xa + [lindex [dict get $geometry $ca bbox] 0] - 1.0}]
-        set ring_right [expr {$xb + [lindex [dict get $geometry $cb bbox] 2] + 1.0}]
+        lassign [lindex $items $first] first_cell x_first
+        lassign [lindex $items $last] last_cell x_last
+        set ring_left [expr {$x_first + [lindex [dict get $geometry $first_cell bbox] 0] - 1.0}]
+        set ring_right [expr {$x_last + [lindex [dict get $geometry $last_cell bbox] 2] + 1.0}]
         lappend rings [list $kind $ring_left $y_tie $ring_right [expr {$top + 0.3}]]
         set strip [expr {$ring_right + 0.8}]
     }
@@ -621,7 +621,7 @@ foreach band $bands {
     }
     for {set x [expr {$left + 1.0}]} {$x < $right - 0.5} {set x [expr {$x + 6.0}]} {
         set free $x
-        while {[llength [lmap xt $taps {expr {abs($xt - $free) < 0.7 ? 1 : [continue]}}]]} {
+        while {[llength [lmap x_terminal $taps {expr {abs($x_terminal - $free) < 0.7 ? 1 : [continue]}}]]} {
             set free [expr {$free + 0.1}]
         }
         if {($ring ne "" && $free > $ring_right - 0.5 && $free < $strip + 0.5) || $free > $right - 0.3} {
@@ -654,13 +654,13 @@ set y_devices $cursor
 
 # ---- guard rings -----------------------------------------------------------
 foreach ring $rings {
-    lassign $ring kind xa ya xb yb
-    setbox $xa $ya $xb $yb
+    lassign $ring kind left bottom right top
+    setbox $left $bottom $right $top
     if {$kind eq "nmos"} {
         sg13g2::subconn_guard_draw
     } else {
         sg13g2::guard_ring_draw nsc nsd
-        rect nwell [expr {$xa - 0.6}] [expr {$ya - 0.6}] [expr {$xb + 0.6}] [expr {$yb + 0.6}]
+        rect nwell [expr {$left - 0.6}] [expr {$bottom - 0.6}] [expr {$right + 0.6}] [expr {$top + 0.6}]
     }
 }
 
