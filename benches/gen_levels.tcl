@@ -7,10 +7,10 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl ngspice.tcl]
 
 # ---- deck ------------------------------------------------------------------
-# The generator alone starts from a supply ramp, in the main range. The
-# levels and the supply current are averaged over the last 0.2 us, once the
-# ready timer has run out. The same deck runs on the extracted netlist and
-# on the schematic.
+# The generator alone starts from a supply ramp in the main range and moves
+# to the low range at 3 us. The levels and the supply current are averaged
+# over 0.2 us before each change, once the ready timer has run out. The same
+# deck runs on the extracted netlist and on the schematic.
 proc deck {netlist} {
     return "cgm_bias levels after start-up
 [ngspice::read_text [ngspice::need SIGNOFF_HEADER]]
@@ -18,11 +18,11 @@ proc deck {netlist} {
 
 vsup   vdd     0   pwl(0 0 10n 0 110n \{vdd\})
 ven    bias_en vdd 0
-vrange range_low_b vdd 0
+vrange range_low_b 0   pwl(0 0 10n 0 110n \{vdd\} 3u \{vdd\} 3.01u 0)
 xbias  vdd 0 bias_en range_low_b vbp vbc vbtp vbtn rdy cgm_bias
 
 .control
-tran 2n 3u uic
+tran 2n 4u uic
 let isup = -i(vsup)
 foreach node vbp vbc vbtp vbtn rdy vdd
   let level = -1
@@ -32,12 +32,15 @@ end
 let current = -1
 meas tran current avg isup from=2.8u to=3u
 echo \"result supply \$&current\"
+let level = -1
+meas tran level avg v(vbc) from=3.8u to=4u
+echo \"result vbc_low \$&level\"
 .endc
 .end"
 }
 
 # ---- runs ------------------------------------------------------------------
-set wanted {vbp vbc vbtp vbtn rdy vdd supply}
+set wanted {vbp vbc vbtp vbtn rdy vdd supply vbc_low}
 set folder [ngspice::need SIGNOFF_DIR]
 set found [dict create]
 foreach {name netlist} [list extracted [ngspice::need SIGNOFF_NETLIST] \
@@ -59,7 +62,7 @@ foreach name {extracted schematic} {
     }
 }
 set worst 0.0
-foreach node {vbp vbc vbtp vbtn} {
+foreach node {vbp vbc vbtp vbtn vbc_low} {
     set level [value $found extracted $node]
     set error [expr {abs($level - [value $found schematic $node])}]
     set worst [expr {max($worst, $error)}]
