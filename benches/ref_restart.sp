@@ -20,9 +20,8 @@ xdpd   pds pd vddl 0 drive
 xdlg   lgs lg vddl 0 drive
 xtrim  trim0 trim1 trim2 trim3 trim4 vddl 0 trim_drive
 
-xctrl  vdd 0 pd rdy lg trim0 trim1 trim2 trim3 trim4 hold hold_b bias_en
-+      range_low range_low_b src_en_b0 src_en_b1 src_en_b2 src_en_b3
-+      snk_en0 snk_en1 snk_en2 snk_en3 ctrl
+xctrl  bias_en hold hold_b lg pd range_low range_low_b rdy snk_en0 snk_en1 snk_en2 snk_en3
++      src_en_b0 src_en_b1 src_en_b2 src_en_b3 trim0 trim1 trim2 trim3 trim4 0 vdd ctrl
 xbias  vdd 0 bias_en range_low_b vbp vbc vbtp vbtn rdy cgm_bias
 xdac   sumr vbtp vbtn src_en_b0 src_en_b1 src_en_b2 src_en_b3
 +      snk_en0 snk_en1 snk_en2 snk_en3 range_low range_low_b vdd 0 trim_dac
