@@ -140,6 +140,15 @@ switches, so the unit current is four times larger and a code still moves
 vdiff by about 1 mV. The code is chosen once at tt for each part and range
 and held at every corner (section 6.4).
 
+V_T comes from a current-mode bandgap whose two pnp branches also have a
+state with both diodes nearly off. Its start-up pulls vbtp down while node
+a, the emitter of the unit diode, lies more than 65 to 105 mV below its
+normal level. A comparator of node a against a pnp reference at a
+fifteenth of the diode's current releases the kick, so the reference
+leaves that state from any start at every corner, with up to 15 mV of
+offset on its amplifier (row ``ref_restart``, section 4.2). The detector
+draws about 3.5 uA awake and nothing in power-down.
+
 3.4 Overload
 ------------
 
@@ -223,8 +232,7 @@ verdict was SIGNOFF OPEN, for the rows listed under verification status.
 In that run the main and replica pair is drawn and extracted (capacitance
 only) in every bench that holds it, the generator and the trim DAC are
 schematics with junction areas and estimated wire loads, and the control
-logic is the netlist of kit cells that synthesis of its RTL gives
-(section 8.2). Three rows
+logic is the routed netlist of its 40 um block (section 8.2). Three rows
 differ and say so: the headroom rows of both ranges read the tia schematic
 for their operating point, and the start-up row simulates the generator
 alone. The
@@ -651,12 +659,38 @@ the other switches. The extracted wiring adds 162 fF to each summing node,
 162 fF to each output and 14 fF to each feedback node, equal between main
 and replica within 0.3 %. The low range's switch on the summing node
 couples 18 fF of its own stripes to its far node, which sits on Clow, so
-the main range sees about 18 fF more across Rf. The generator, the trim
-DAC and the logic are not drawn.
+the main range sees about 18 fF more across Rf.
 
-The pair's own sign-off (``signoff run signoff/tia_pair.toml``, 2026-12-25)
-ended in SIGNOFF PASS, and the layout rows of the macro's run of section
-4.2 were all met. Both are listed below.
+The trim DAC (``layout/trim_dac.tcl``) measures 123.05 by 72.19 um
+(8,883 um2). Each unit is a column of its PMOS source and switches over
+the output track and its cascode, switches and NMOS sink under it. The 15
+main units, the 45 copies of the low range and the bias branches are dealt
+in point-symmetric pairs from the centre of 60 columns outwards, so every
+weight of either range has its centroid at the array's centre, except the
+single main unit of bit 0, with dummy columns at the ends of each group.
+The DAC's wiring puts 70.7 fF on its output, which is the replica's
+summing node.
+
+The generator (``layout/cgm_bias.tcl``) measures 111.35 by 134.15 um
+(14,938 um2). Its devices stand in bands: the beta multiplier's NMOS
+fingers interleaved 2 to 8 with dummies inside a substrate ring, its PMOS
+mirror in ABBA inside an n-well ring, the pnp diodes with the unit diode
+in the middle of eight, the resistor strings of both branches interleaved
+about R_B, and the trim reference's 133 PT units 17 to a row with the A
+and B units in ABBA. The decoupling capacitors lie in one row over the PT
+rows. Its bias outputs leave on the south edge and its logic pins at the
+south-west corner.
+
+The control logic is the flow's routed block of 40 by 40 um (section
+8.2). The macro's cell, which places the four blocks with the wiring
+between them, is not drawn yet.
+
+Each drawn block has a sign-off configuration of its own, with DRC of the
+kit's deck, LVS against its schematic, capacitance extraction, an area
+row and one row on the block alone. The pair's own sign-off (``signoff
+run signoff/tia_pair.toml``) ended in SIGNOFF PASS, and the layout rows of
+the macro's run of section 4.2 were all met. Both are listed below. The
+DAC's and the generator's are listed after them.
 
 .. list-table::
    :header-rows: 1
@@ -696,6 +730,60 @@ ended in SIGNOFF PASS, and the layout rows of the macro's run of section
      - 0
      - 0
      -
+     - met
+
+The DAC's sign-off (``signoff run signoff/trim_dac.toml``) and the
+generator's (``signoff run signoff/cgm_bias.toml``) ended in SIGNOFF PASS
+on the committed design. Their rows run at tt, ss_hot and ff_cold on the
+extracted block and are listed below with their worst value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 16 16 12 10
+
+   * - Check
+     - Result
+     - Limit
+     - Unit
+     - Status
+   * - DRC of the kit's deck, DAC and generator
+     - 0 errors
+     - 0
+     -
+     - met
+   * - LVS of the DAC (423 devices) and the generator (204 devices after
+       merging)
+     - match
+     - match
+     -
+     - met
+   * - Area of the drawn DAC
+     - 8,883
+     - 10,600 max (own)
+     - um2
+     - met
+   * - Largest departure of a DAC step from the mean step, codes -15 to
+       +15, both ranges (ff_cold, low range)
+     - 0.56
+     - 10 max (own)
+     - %
+     - met
+   * - Area of the drawn generator
+     - 14,938
+     - 15,000 max (own)
+     - um2
+     - met
+   * - Largest difference of a bias level between the extracted generator
+       and its schematic (ff_cold)
+     - 1.62
+     - 2 max (own)
+     - mV
+     - met
+   * - Difference of the generator's supply current from its schematic's
+       (ff_cold)
+     - 0.27
+     - 1 max (own)
+     - %
      - met
 
 .. figure:: plots/tia_pair.png
@@ -907,7 +995,7 @@ two DC solves across it, VSWING from a DC sweep of the APD current to
 3 mA, the trim step from codes +8 and -8, and VOUT from the operating
 point. The
 pair is the extracted layout, the generator and the trim DAC are
-schematics, and the logic is its synthesized netlist. The bench then runs the model with these parameters, reads
+schematics, and the logic is its routed netlist. The bench then runs the model with these parameters, reads
 its -3 dB bandwidth from the model's own simulated sine response, and
 compares it with the transistors'. T_RDY is not fitted. It stays at 0.2 us,
 inside the transistors' wake-up range of section 4.5. C_PD is the 1 pF of
@@ -1116,20 +1204,123 @@ hold and at code 0.
 8.2 Netlist
 -----------
 
-``make netlists`` synthesizes the RTL with the stock OpenROAD flow's own
-synthesis script for the ihp-sg13g2 platform and writes the result as a
-SPICE subcircuit of the kit's standard cells (``tcl/cells.tcl``). Every
-transistor bench of the macro simulates this netlist, so the channel runs
-the logic that the flow places. Synthesis gives 19 cells. The flow
-adds port buffers and a buf_8 on hold when it places the block, so the
-simulated hold edges are slower than the placed ones and the wake-up
-figures of section 4.5 err on the slow side.
+``make netlists`` places and routes the RTL with the stock OpenROAD flow
+on a block of 40 by 40 um with Metal1 rails only (``flow/``). OpenROAD's
+``write_cdl`` writes the routed netlist with the kit's standard-cell CDL,
+and ngspice includes it as written (``build/cells/ctrl.spice``). The block
+holds 40 cells, among them the port buffers and a buf_8 on hold. Every
+transistor bench simulates this netlist, so the channel runs the logic
+that the macro places. ``write_cdl`` orders the ports alphabetically with
+the supplies last, and ``make netlists`` stops when the macro's instance
+of ctrl differs from that order. ``make ctrl_layout`` copies the routed
+GDS to ``build/gds/ctrl.gds``.
+
+The table below gives the block's pins. The signal pins are on Metal2,
+the inputs on the south edge and the enables on the north edge. The
+Metal1 rails run to the block's edges and are its supply pins, VSS at
+y = 3.78, 11.34, 18.90, 26.46 and 34.02 um and VDD at y = 7.56, 15.12,
+22.68, 30.24 and 37.80 um. The rails are not joined inside the block, so
+the macro joins them at its edge. The flow places the pins, and they can
+move when the logic changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Edge
+     - Pin
+     - Centre x (um)
+     - Direction
+   * - south
+     - lg
+     - 11.34
+     - input
+   * - south
+     - rdy
+     - 14.70
+     - input
+   * - south
+     - pd
+     - 17.22
+     - input
+   * - south
+     - trim[3]
+     - 18.90
+     - input
+   * - south
+     - trim[4]
+     - 19.74
+     - input
+   * - south
+     - trim[0]
+     - 23.94
+     - input
+   * - south
+     - trim[1]
+     - 25.62
+     - input
+   * - south
+     - trim[2]
+     - 27.30
+     - input
+   * - north
+     - range_low_b
+     - 11.34
+     - output
+   * - north
+     - hold
+     - 12.18
+     - output
+   * - north
+     - range_low
+     - 13.02
+     - output
+   * - north
+     - hold_b
+     - 15.54
+     - output
+   * - north
+     - bias_en
+     - 18.06
+     - output
+   * - north
+     - snk_en[3]
+     - 18.90
+     - output
+   * - north
+     - src_en_b[3]
+     - 19.74
+     - output
+   * - north
+     - snk_en[0]
+     - 23.94
+     - output
+   * - north
+     - snk_en[1]
+     - 24.78
+     - output
+   * - north
+     - src_en_b[0]
+     - 26.46
+     - output
+   * - north
+     - snk_en[2]
+     - 27.30
+     - output
+   * - north
+     - src_en_b[1]
+     - 28.14
+     - output
+   * - north
+     - src_en_b[2]
+     - 28.98
+     - output
 
 8.3 Verification
 ----------------
 
 The ``logic`` bench runs two testbenches in Icarus, each once on the RTL and
-once on the synthesized gate netlist with the kit's cell models. The
+once on the routed gate netlist with the kit's cell models. The
 self-checking testbench drives every code in both signs with pd, rdy and
 lg in all eight states, changes codes and toggles pd, rdy and lg under a
 code in both ranges, raises pd again within the rdy delay, and checks the
@@ -1150,7 +1341,9 @@ wiring budget on each side, a 0.2 ns least input delay for the hold check,
 DRC and antenna reports and the kit's KLayout DRC of the routed GDS. Only
 the density rules listed in ``flow/density_rules.txt`` are left out,
 because density is judged on the chip after its fill, and the stock fill
-does not reach them on a lone 140 um block. The table gives the figures of
+does not reach them on a lone 40 um block. The bench also checks that its
+route gives the same CDL and DEF as ``make netlists``, so its DRC covers
+the block that the macro places. The table gives the figures of
 the whole run of 2026-12-25.
 
 .. list-table::

@@ -362,10 +362,10 @@ Liberty of the slack.
      - The transistor benches simulate the synthesized netlist (hold from
        an inv_1), while the routed block buffers hold with a buf_8.
      - minor
-     - None. The synthesized netlist is the slower one, so the wake-up
-       figures err on the safe side. The datasheet states the difference.
-     - ``flow`` bench checks that its synthesis gives the cells of the
-       simulated netlist.
+     - Closed in section 7. The benches simulate the routed netlist that
+       ``write_cdl`` writes, buffers included.
+     - ``flow`` bench checks that its route gives the CDL and DEF that
+       ``make netlists`` gave.
 
 6 Review of the low range and of the extracted channel
 ======================================================
@@ -504,11 +504,10 @@ with its fix and the run that covers it.
        transient once reached. The kick's detector lets go near the NMOS
        threshold, far below V_BE.
      - moderate
-     - Not fixed. A wake-up transient of the same sample reaches the right
-       state at every code tried. The detector needs a threshold that
-       tracks V_BE (failure note 1.20).
-     - ``trim`` and ``trim_low`` print ``step_mv``; the figure falls to
-       0.57 and 0.62 mV in that state.
+     - Fixed in section 7, row 42: the kick is released by a comparator
+       of node a against a pnp reference (failure note 1.20).
+     - ``ref_restart``; ``trim`` and ``trim_low`` print ``step_mv``, which
+       fell to 0.57 and 0.62 mV in that state.
    * - 41
      - The trim command judges a channel live when each summing node sits
        within 10 % of the generator's N unit diode. In the low range the
@@ -522,3 +521,206 @@ with its fix and the run that covers it.
      - ``trim_low``; ``measure.test`` cases of ``check_alive`` and
        ``check_range``.
 
+
+7 Review of the low range, and the blocks drawn for the macro
+=============================================================
+
+The review of the low range ran a clean clone's CI and the low range's
+benches at tt, ss_cold and ff_hot (items 2.1 to 2.7 of that review). The
+review of the extracted channel listed what a chip team needs to place the
+macro (its items 2.1 to 2.3), and the second review of the plan set the
+macro's floorplan and its two cells (findings 14 and 15). Each case is
+kept below with its fix and the run that covers it. Cases whose fix is not
+built stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - Second DC state of the trim reference (finding 40, low range
+       review 2.1): node a near 0.28 V with both pnp diodes nearly off
+       and vbtp 0.1 V high, which holds in a transient at ss_hot and
+       ff_hot. A part that powers up there trims with a step of 0.57 mV.
+     - major
+     - The kick is held by a comparator of node a against a pnp reference
+       (Q3 at a fifteenth of Q1's current, MKA twice MKR) until node a is
+       65 to 105 mV below its normal level (failure note 1.20). No second
+       state remains with 15 mV of offset on the OTA at any corner. The
+       detector draws about 3.5 uA awake and nothing in power-down.
+     - ``ref_restart`` row at five corners (codes -15, 0 and +15, from
+       each state found and from zero supply); planted fault
+       ``old_kick_detector_restart``; ``trim`` and ``trim_low`` print
+       ``step_mv``.
+   * - 43
+     - The main range's bandwidth margin fell to 5.6 % (105.58 MHz at
+       ss_cold, extracted pair) with the low range's switches, before the
+       wiring between blocks and the discriminator's input are added
+       (low range review 2.2).
+     - moderate
+     - Not reached. The stretch row ``bw_margin`` prints the plan's
+       110 MHz at every corner. Three attempts are recorded in failure
+       note 1.23. Cf 18 fF smaller reaches 108.73 MHz and fails the
+       overshoot at the ss_bcs_cold crossing (5.41 %). Cf with the load
+       units' drains taken off ``out`` gains 5.2 MHz at unchanged
+       overshoot on the schematic, with no switch in the units' path.
+     - ``ac`` row ``bw_margin`` (stretch) at five corners; ``step`` at
+       ff_hot and at the crossings.
+   * - 44
+     - The wake-up at ss_hot, code +15, rose from 0.30 to 0.45 us with the
+       DAC's low-range units (low range review 2.3).
+     - minor
+     - None. Within the 1 us limit. The discriminator's blanking time
+       must cover it.
+     - ``wake`` row ``wakeup`` at five corners.
+   * - 45
+     - The vcm pin draws 24 uA in power-down at ff_hot (low range review
+       2.4).
+     - moderate
+     - Standing, as in finding 37. The datasheet states it.
+     - ``supply`` row ``vcm_current_powerdown`` (stretch).
+   * - 46
+     - CI took about 15,000 CPU-seconds, about 125 minutes on 2 cores,
+       over the 120 minutes that CI may take. The trim searches took 62 %
+       of it (low range review 2.5 and 2.6).
+     - major
+     - The trim command sets each code on the harness's five bit sources
+       (``alter``), so the netlist is not expanded again for each solve,
+       searches with five solves instead of six, and at tt takes the held
+       codes from its search. A run at ss_cold fell from about 70 to 37 s
+       and one at tt to 20 s, with the same figures. A first cut decoded
+       one code voltage with behavioural sources, and a cold solve at
+       ff_cold, sample 10, failed every fallback with them. The bits are
+       now sources of 0 or 1 V scaled to vdd by linear sources, and the
+       same solve converges.
+       ``.ci/run`` prints its CPU time (user and sys of make and every
+       process under it), and the README states it.
+     - ``.ci/run``; ``trim`` and ``trim_low`` at five corners with 12
+       samples.
+   * - 47
+     - Two more levers of low range review 2.6 were tried on the trim.
+       A DC sweep of a code voltage from -15 to +15 fell back to gmin
+       stepping at 21 of 31 codes and took 340 s a run. A .nodeset of
+       every node from the first solve still needed gmin stepping at
+       every other code, because the logic and the DAC's switches differ
+       from code to code (18.3 s for six solves against 22.4 s without
+       it), and without the logic's and the DAC's nodes it took 33 s.
+     - minor
+     - Neither taken. Every solve starts cold, so each one can still
+       meet the second state of the trim reference and show it in the
+       printed step.
+     - ``trim`` and ``trim_low``.
+   * - 48
+     - Thin margins at the crossings, 4.93 % of overshoot at ss_bcs_cold
+       and 54.71 dBohm in the low range (low range review 2.7).
+     - moderate
+     - Not run again. The crossings are to run again on the extracted
+       core, which is not built.
+     - ``make crossings``; ``signoff/pending`` row ``macro_core``.
+   * - 49
+     - Only the pair is drawn, with its origin at x = -54.25 um, no
+       boundary, labels for pins, no LEF and no Verilog stub (extracted
+       channel review 2.1).
+     - major
+     - In part. The trim DAC is drawn (``layout/trim_dac.tcl``) and
+       passes its own configuration: DRC, LVS, extraction, area and the
+       step of the extracted DAC in both ranges. The control logic is a
+       routed block of 40 um. The generator is drawn (``layout/cgm_bias.tcl``, 111.35 by 134.15 um, 14,938 um2) and passes its own configuration: DRC, LVS, extraction, area, and its bias levels and supply current against its schematic. The macro's two cells, boundary,
+       pins, LEF and stub are not built.
+     - ``signoff run signoff/trim_dac.toml`` and ``signoff/cgm_bias.toml``; ``signoff/pending``
+       rows ``macro_core``, ``macro_top`` and ``release``.
+   * - 50
+     - The benches simulated the netlist that synthesis gives, while the
+       flow adds buffers when it places and routes (extracted channel
+       review 2.2, finding 28).
+     - minor
+     - The benches simulate the routed netlist that OpenROAD's
+       ``write_cdl`` writes with the kit's CDL, 40 cells with the port
+       buffers and the buf_8 on hold. ``tcl/cells.tcl`` and its tests
+       are gone.
+     - ``flow`` bench (same CDL and DEF as ``make netlists``), ``logic``,
+       ``wake`` and ``channel``.
+   * - 51
+     - ``write_cdl`` orders ctrl's ports alphabetically with the supplies
+       last, and the macro instantiates ctrl by position, so another order
+       miswires it without an error.
+     - major
+     - ``tcl/routed.tcl`` stops ``make netlists`` when the macro's ctrl
+       instance does not follow the CDL's port order.
+     - ``routed.test``; ``make netlists``.
+   * - 52
+     - Seven estimated wire loads sit in the macro's netlist as cap_cmim
+       devices, which an LVS of the macro would count (extracted channel
+       review 2.3).
+     - moderate
+     - Not built. They leave the netlist when the core is drawn and
+       extracted.
+     - ``signoff/pending`` row ``macro_core``.
+   * - 53
+     - The stock flow's ctrl die was 140 by 140 um with a power ring and
+       TopMetal stripes, too large for the macro (finding 14).
+     - major
+     - ctrl is routed on a 40 by 40 um die with Metal1 rails to its edges
+       through the flow's PDN script, no ring and no TopMetal. The
+       macro's area row waits for the macro.
+     - ``flow`` bench: 0 violations, slack 0.60 ns slow and 0.37 ns fast
+       at tt of the last whole run; ``signoff/pending`` row ``macro_top``.
+   * - 54
+     - The benches cannot take the wiring between blocks from another
+       configuration's extraction (finding 15).
+     - major
+     - Not built. Two cells, ``rumapdfront_core`` in the models
+       configuration and a thin top in its own configuration.
+     - ``signoff/pending`` rows ``macro_core`` and ``macro_top``.
+   * - 55
+     - The drawn DAC measures 123.05 by 72.19 um (8,883 um2) against the
+       plan's 2,000 um2. Its 1 by 4 um units, seven devices a unit and
+       full-width Metal3 tracks set it.
+     - moderate
+     - The macro's floorplan takes the drawn outline. The blocks' sum
+       stays near 58,000 of the 70,000 um2.
+     - ``signoff run signoff/trim_dac.toml`` row ``area``.
+   * - 56
+     - The drawn DAC puts 70.7 fF of wiring on its output against the
+       plan's 20 fF on ``sumr``, because the common centroid spreads its
+       units over all 60 columns. ``src_en_b3`` couples 9.7 fF of it.
+     - major
+     - Not settled. The macro's configuration still simulates the DAC's
+       schematic with its estimated load. The summing nodes' match is to
+       be judged on the extracted core.
+     - ``signoff/pending`` row ``macro_core``.
+   * - 57
+     - Under mismatch (12 samples at tt) the extracted DAC's worst step
+       error reaches 25.7 % in the main range and 12.1 % in the low range,
+       against at most 0.56 % without mismatch. The unit sizes set it.
+     - minor
+     - None. The trimmed residual is judged by the trim rows with 12
+       samples at every corner.
+     - ``trim`` and ``trim_low``; ``signoff sim signoff/trim_dac.toml
+       dac_step --corner tt --samples 12``, read once.
+   * - 58
+     - The drawn generator's bias levels differ from its schematic's by up
+       to 1.62 mV (vbc in the low range at ff_cold), and its wiring adds
+       334 fF to vbtp and 173 fF to vbp inside the block.
+     - minor
+     - None in the block. The lines carry the 4 pF and 2 pF decoupling,
+       and the benches still simulate the generator's schematic with
+       estimated line loads until the core is extracted.
+     - ``signoff run signoff/cgm_bias.toml`` rows ``bias_levels`` and
+       ``supply_current``; ``signoff/pending`` row ``macro_core``.
+   * - 59
+     - With 15 mV forced on the OTA's input pair, a mismatch sample at
+       ss_cold that adds its own -6.7 mV leaves the generator with the
+       kick half on and node a about 60 mV low. The nominal circuit holds
+       up to about 22 mV of offset at ss_cold, about 5 sigma of the pair.
+     - minor
+     - None. The row forces 15 mV, about 3.8 sigma, at every corner. Wider
+       OTA input devices would widen the margin.
+     - ``signoff sim signoff/rumapdfront.toml ref_restart --corner
+       ss_cold --samples 12``, run once, before the benches took the
+       routed logic netlist.

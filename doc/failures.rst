@@ -318,14 +318,28 @@ while a solve with a .nodeset on vbtp and a wake-up transient from
 power-down at codes +8, +4, 0 and -8 of the same sample all reach the
 right state.
 
-No fix is built yet. The detector must hold the kick until node a is near
-the pnp's V_BE over every corner (0.6 V at ss_hot, 0.83 V at ff_cold)
-while letting go before it at ss_hot, which a single NMOS threshold
-cannot do. A detector that compares node a with a fraction of node b's
-PTAT drop, or a kick released by the OTA's tail current, is the next
-step, with a DC check from a start at the false state at every corner.
-The offset rows are not affected in the run, because the held codes did
-not land in the second state.
+The kick is now released by a comparator of node a against a pnp
+reference. Q3, one pnp unit fed with a fifteenth of Q1's current from
+vbp, sets kref 50 to 85 mV below node a's normal level, and MKA, twice
+MKR, compares node a with it. The kick lets go 65 to 105 mV below node
+a's normal level at every corner, 40 to 90 mV above the level up to which
+a 15 mV offset of the OTA still holds vbtp up. The first cut of this
+detector had MKA four times MKR. Its kick let go 100 to 150 mV below
+node a, and at ss_cold a 15 mV offset still left a second state with node
+a at 0.694 V against 0.811 V.
+
+The first restart bench held node a at 0.28 V and vbtp 0.1 V high with
+.ic and left node b free. That start is not the second state: node b
+solved near 0 V, the kick came fully on, and the old detector left the
+start as well, so the planted fault passed at tt and ff_cold. A .nodeset
+at the state did not help either, because gmin stepping drops it. The
+bench ``ref_restart`` now maps the DC states itself. It forces vbtp
+through a switchable resistor from its normal level to vdd with 15 mV on
+the OTA's input pair, and any second state counts against the row; its
+2.1 us transient starts from that state, and another from zero supply.
+The old detector has a second state at every corner (at ff_cold node a
+0.277 V, vbtp 0.948 V, the figures above), the new one at none, and the
+trim step at ff_cold over 12 samples is 0.923 to 1.055 mV.
 
 1.21 Low range's sink units slowed vbtn at wake-up
 --------------------------------------------------
@@ -347,3 +361,129 @@ capacitance to fbn alone, so fbp and fbn differed by 0.89 % in the
 extraction. Clow of the replica now keeps 6 um from the dummy, and the
 feedback nodes match within 0.2 %.
 
+
+1.23 Bandwidth margin of the main range
+---------------------------------------
+
+The low range's switches and load units took the main range from 113.2 to
+105.58 MHz at ss_cold with the extracted pair, against the plan's target
+of 110 MHz, which the stretch row ``bw_margin`` prints. Three attempts were
+run with ``ac`` at ss_cold, ``step`` at ff_hot and ``step`` at the
+ss_bcs_cold crossing (``benches/crossings.toml``), where the overshoot is
+closest to its 5 % limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 16 14
+
+   * - Attempt
+     - Netlist of the pair
+     - Bandwidth at ss_cold (MHz)
+     - Overshoot at ss_bcs_cold (%)
+     - Overshoot at ff_hot (%)
+   * - Committed design
+     - extracted
+     - 105.58
+     - 4.93
+     - 3.30
+   * - 1: Cf 18 fF smaller (14.6 um square), schematic and layout
+     - extracted
+     - 108.73
+     - 5.41
+     - 3.80
+   * - Committed design
+     - schematic
+     - 114.06
+     - 4.08
+     - 2.34
+   * - 2: drains of the six low-range load units taken off ``out``
+     - schematic
+     - 115.27
+     - 3.58
+     - 1.97
+   * - 3: attempts 1 and 2 together
+     - schematic
+     - 119.25
+     - 4.02
+     - 2.41
+
+Cf alone buys bandwidth with damping and fails the overshoot at the
+crossing. The load units' drains cost 1.2 MHz and half a point of
+overshoot, so together the two levers gain 5.2 MHz at unchanged overshoot
+on the schematic, about 110.8 MHz with the extracted pair. Attempts 2 and 3
+are bounds, with no switch at all. A real drain-side switch puts its own
+junction back on ``out`` and must pass the units' 300 uA in the low range
+with ``out`` near 0.5 V, where neither an NMOS nor a PMOS switch is fully
+on at 1.08 V. The design keeps Cf and the load units as they are, and the
+stretch row stays unmet at ss_cold with 105.58 MHz.
+
+1.24 Trim bench's behavioural code bits lost a cold solve
+---------------------------------------------------------
+
+To set the trim code without expanding the netlist again, a first cut of
+the trim bench decoded one code voltage into the five bits with
+behavioural sources. In the whole run, the held solve at ff_cold, mismatch
+sample 10, then failed dynamic and true gmin stepping, source stepping
+and the transient operating point, while the same solve with constant bit
+sources converges. The harness now has a source of 0 or 1 V for each bit,
+scaled to vdd by a linear controlled source, and the bench alters the
+five sources. The same solve converges, and the offsets agree with the
+former bench's within 0.2 uV.
+
+1.25 Restart bench miswired the routed control logic
+----------------------------------------------------
+
+``ref_restart`` connects the control logic by position. Once the benches
+simulated the routed netlist, whose ports ``write_cdl`` orders
+alphabetically, the bench's instance kept the former order, and at
+ss_hot its operating point failed. The instance now follows the routed
+netlist's order. ``make netlists`` checks only the macro's own instance,
+so a bench that holds ctrl by itself must follow the same order.
+
+1.26 Trim DAC drawn: Metal2 area at the switches
+-------------------------------------------------
+
+The first drawing of the DAC broke the kit's minimum Metal2 area (M2.d)
+at 60 places, one in each column's switch band. The kit's Via1 on the
+stripes of the 0.3 by 2 um bit switches leaves a Metal2 pad of 0.058 um2
+where nothing else joins it. A Metal2 landing of 0.26 by 0.645 um is
+grown below each such stripe, away from the gate pad. On the 0.3 um
+switches with gates shorter than 2 um the kit's Via1 lands too close to
+the gate pad's, so those stripes keep Metal1 alone and rise to Metal2 away
+from the gate.
+
+1.27 Generator drawn: the pnp cell and the rule misses on the way
+-----------------------------------------------------------------
+
+Magic's own pnpMPA generator draws a device whose GDS, read back for
+extraction, gives the base ring as substrate, so LVS failed. The diodes
+are the kit's KLayout cell, written by ``layout/pnp.py`` and read into
+Magic as a read-only GDS cell. The first layout then missed these rules,
+each fixed as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Miss
+     - Fix
+   * - Metal2 and Via2 space at the logic bands (M2.b, V2.b), where the
+       kit's Via1 on narrow devices with short gates lands near the gate
+       pad
+     - Devices of at most 1 um width and under 2 um length keep their
+       stripes on Metal1 and get their own Via1 below the cell.
+   * - Via stacks on the tie strips against supply taps (M2.b, V2.b)
+     - The stacks move until they stand 0.7 um clear of every tap.
+   * - Resistors 0.6 um apart (EXTB.b), because the added EXTBlock grows
+       0.18 um a side
+     - Resistors 0.7 um apart.
+   * - NWell notches under the PMOS bands (NW.b)
+     - The band's NWell reaches the top of the devices.
+   * - A PMOS guard ring's NWell 0.24 um from the next band's ptap (NW.f)
+     - A band with a ring leaves 1 um more above it.
+   * - Metal2 area at the strapped dummy gates (M2.d)
+     - A Metal2 stub over each strapped pad.
+
+The extracted generator's bias levels differ from the schematic's by at
+most 1.62 mV (vbc in the low range at ff_cold), mostly from the heads of
+the resistor segments into which R1, R2 and R3 are cut.
