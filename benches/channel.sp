@@ -17,7 +17,7 @@ xtb   apd outp outn pds vdd vcm 0 testbed
 alterparam code = 5
 reset
 save outp outn vdd xtb.xdut.xcore.rdy
-tran 0.2n 2.2u
+tran 0.5n 2.2u
 let rdy_v = v(xtb.xdut.xcore.rdy)
 let vdiff = v(outp) - v(outn)
 meas tran rdy_end find rdy_v at=2.2u

@@ -597,7 +597,9 @@ built stand on ``signoff/pending``.
        one code voltage with behavioural sources, and a cold solve at
        ff_cold, sample 10, failed every fallback with them. The bits are
        now sources of 0 or 1 V scaled to vdd by linear sources, and the
-       same solve converges.
+       same solve converges. The ``channel`` bench's largest time step
+       went from 0.2 to 0.5 ns, which took a run at ss_cold from 148 to
+       84 s and moved its pulse transimpedance by 0.003 dB.
        ``.ci/run`` prints its CPU time (user and sys of make and every
        process under it), and the README states it.
      - ``.ci/run``; ``trim`` and ``trim_low`` at five corners with 12
