@@ -33,69 +33,18 @@ proc mos {kind w l} {
         return $name
     }
     set bare [expr {$w <= 1 && $l < 2}]
-    load $name -silent
-    box 0 0 0 0
-    set parameters [sg13g2::sg13_lv_${kind}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf 1
-    dict set parameters topc 1
-    dict set parameters botc 0
-    if {$bare} {
-        dict set parameters viasrc 0
-        dict set parameters viadrn 0
-    }
-    sg13g2::sg13_lv_${kind}_draw $parameters
-    save $name
-    select top cell
-    set bbox [boxmicrons]
-    findlabel D
-    lassign [boxmicrons] left stripe_y
-    findlabel S
-    set right [lindex [boxmicrons] 0]
-    findlabel G
-    lassign [boxmicrons] pad_x pad_y
-    dict set ::geometry $name [dict create type $kind bbox $bbox left $left right $right \
-        stripe_y $stripe_y pad_x $pad_x pad_y $pad_y drop [expr {$bare ? 0.75 : 0.0}]]
+    set geometry [finger_geometry $name $kind $w $l t [expr {$bare ? 0 : 100}]]
+    dict set ::geometry $name [dict merge $geometry \
+        [dict create type $kind drop [expr {$bare ? 0.75 : 0.0}]]]
     return $name
 }
 
 proc resistor {l} {
-    set name [string map {. p} "bias_rppd_l$l"]
-    if {[dict exists $::geometry $name]} {
-        return $name
-    }
-    load $name -silent
-    box 0 0 0 0
-    set parameters [sg13g2::rppd_defaults]
-    dict set parameters w 1.0
-    dict set parameters l $l
-    dict set parameters bar 0
-    dict set parameters guard 0
-    sg13g2::rppd_draw $parameters
-    save $name
-    select top cell
-    set bbox [boxmicrons]
-    findlabel R1
-    set top [lindex [boxmicrons] 1]
-    findlabel R2
-    set bottom [lindex [boxmicrons] 1]
-    dict set ::geometry $name [dict create type res bbox $bbox top $top bottom $bottom]
-    return $name
+    return [resistor_cell [string map {. p} "bias_rppd_l$l"] rppd 1.0 $l]
 }
 
 proc capacitor {side} {
-    set name [string map {. p} "bias_cmim_$side"]
-    load $name -silent
-    box 0 0 0 0
-    set parameters [sg13g2::cap_cmim_defaults]
-    dict set parameters w $side
-    dict set parameters l $side
-    sg13g2::cap_cmim_draw $parameters
-    save $name
-    select top cell
-    dict set ::geometry $name [dict create type cap bbox [boxmicrons]]
-    return $name
+    return [capacitor_cell [string map {. p} "bias_cmim_$side"] $side]
 }
 
 # The pnpMPA comes from the kit's PCell (layout/pnp.py). Its emitter is the

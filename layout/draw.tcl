@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # draw.tcl   rectangles, cuts and via stacks for Magic scripts
 # ----------------------------------------------------------------------------
+# ---- shapes ----------------------------------------------------------------
 proc um {value} {
     return [format %.3fum $value]
 }
@@ -39,12 +40,61 @@ proc boxmicrons {} {
     return [lmap value [box values] {microns $value}]
 }
 
+# ---- kit device cells ------------------------------------------------------
+# A kit device drawn as a cell of its own; returns its bounding box. Its
+# geometry is read back from the generator's port labels.
+proc draw_device {name generator parameters} {
+    load $name -silent
+    box 0 0 0 0
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
+    save $name
+    select top cell
+    return [boxmicrons]
+}
+
+proc label_at {name} {
+    findlabel $name
+    return [boxmicrons]
+}
+
+# One finger with its gate contact on side t or b and vias percent of via
+# cover on its stripes, with the x of its stripes and its gate pad
+proc finger_geometry {name kind w l side vias} {
+    set bbox [draw_device $name sg13_lv_$kind [dict create w $w l $l nf 1 \
+        topc [expr {$side eq "t"}] botc [expr {$side eq "b"}] viasrc $vias viadrn $vias]]
+    lassign [label_at D] left stripe_y
+    set right [lindex [label_at S] 0]
+    lassign [label_at G] pad_x pad_y
+    return [dict create bbox $bbox left $left right $right stripe_y $stripe_y \
+        pad_x $pad_x pad_y $pad_y]
+}
+
+# A resistor of the kit's kind, with the y of its two heads
+proc resistor_cell {name kind w l} {
+    if {![dict exists $::geometry $name]} {
+        set bbox [draw_device $name $kind [dict create w $w l $l bar 0 guard 0]]
+        dict set ::geometry $name [dict create type res bbox $bbox \
+            top [lindex [label_at R1] 1] bottom [lindex [label_at R2] 1]]
+    }
+    return $name
+}
+
+proc capacitor_cell {name side} {
+    if {![dict exists $::geometry $name]} {
+        set bbox [draw_device $name cap_cmim [dict create w $side l $side]]
+        dict set ::geometry $name [dict create type cap bbox $bbox]
+    }
+    return $name
+}
+
+# ---- labels ----------------------------------------------------------------
 proc port_label {name layer x y} {
     setbox $x $y $x $y
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
 }
 
+# ---- resistor layers -------------------------------------------------------
 # Magic's GDS leaves out EXTBlock (111/0) of rppd, without which it is no
 # resistor. It is added to the resistor cells, over the poly and the
 # resistor body grown by 0.18 um.

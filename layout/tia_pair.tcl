@@ -7,6 +7,7 @@
 # Signal capacitors sit below the bands and the clamp capacitors above them.
 
 set root [pwd]
+source [file join $root layout draw.tcl]
 file mkdir build/layout build/gds
 foreach stale [glob -nocomplain build/layout/*.mag] {
     file delete $stale
@@ -14,43 +15,6 @@ foreach stale [glob -nocomplain build/layout/*.mag] {
 cd build/layout
 units internal
 snap internal
-
-# ---- drawing helpers -------------------------------------------------------
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc setbox {x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    setbox $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# One cut of 0.2 um by 0.2 um, with the kit's metal enclosures
-proc cut {level x y} {
-    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    sg13g2::via${level}_draw
-}
-
-# Metal1 to Metal4, with pads large enough for the minimum-area rules
-proc stack {x y} {
-    cut 1 $x $y
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cut 2 $x $y
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cut 3 $x $y
-}
-
-proc microns {internal} {
-    return [expr {[magic::i2u $internal] + 0.0}]
-}
-
-proc boxmicrons {} {
-    return [lmap value [box values] {microns $value}]
-}
 
 # ---- device cells ----------------------------------------------------------
 # Each cell is drawn once. Its geometry, relative to the cell origin, is read
@@ -65,71 +29,24 @@ proc mos {kind w l nf side {vias 100}} {
     if {[dict exists $::geometry $name]} {
         return $name
     }
-    load $name -silent
-    box 0 0 0 0
-    set parameters [sg13g2::sg13_lv_${kind}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $nf
-    dict set parameters topc [expr {$side eq "t"}]
-    dict set parameters botc [expr {$side eq "b"}]
-    dict set parameters conn_gates [expr {$l < 0.3}]
-    dict set parameters viasrc $vias
-    dict set parameters viadrn $vias
-    sg13g2::sg13_lv_${kind}_draw $parameters
-    save $name
-    select top cell
-    set bbox [boxmicrons]
-    findlabel [expr {$nf == 1 ? "D" : "D0"}]
-    lassign [boxmicrons] stripe_x stripe_y
-    findlabel [expr {$nf == 1 ? "S" : "S1"}]
-    set pitch [expr {[lindex [boxmicrons] 0] - $stripe_x}]
-    findlabel [expr {$nf == 1 || $l < 0.3 ? "G" : "G0"}]
+    set bbox [draw_device $name sg13_lv_$kind [dict create w $w l $l nf $nf \
+        topc [expr {$side eq "t"}] botc [expr {$side eq "b"}] \
+        conn_gates [expr {$l < 0.3}] viasrc $vias viadrn $vias]]
+    lassign [label_at [expr {$nf == 1 ? "D" : "D0"}]] stripe_x stripe_y
+    set pitch [expr {[lindex [label_at [expr {$nf == 1 ? "S" : "S1"}]] 0] - $stripe_x}]
+    set pad_y [lindex [label_at [expr {$nf == 1 || $l < 0.3 ? "G" : "G0"}]] 1]
     dict set ::geometry $name [dict create type mos bbox $bbox nf $nf w $w l $l \
         pitch $pitch stripe_x $stripe_x stripe_y $stripe_y \
-        pad_x [expr {$stripe_x + $pitch / 2.0}] pad_y [lindex [boxmicrons] 1]]
+        pad_x [expr {$stripe_x + $pitch / 2.0}] pad_y $pad_y]
     return $name
 }
 
 proc resistor {kind w l} {
-    set name [string map {. p} "${kind}_w${w}_l${l}"]
-    if {[dict exists $::geometry $name]} {
-        return $name
-    }
-    load $name -silent
-    box 0 0 0 0
-    set parameters [sg13g2::${kind}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters bar 0
-    dict set parameters guard 0
-    sg13g2::${kind}_draw $parameters
-    save $name
-    select top cell
-    set bbox [boxmicrons]
-    findlabel R1
-    set top [lindex [boxmicrons] 1]
-    findlabel R2
-    set bottom [lindex [boxmicrons] 1]
-    dict set ::geometry $name [dict create type res bbox $bbox top $top bottom $bottom]
-    return $name
+    return [resistor_cell [string map {. p} "${kind}_w${w}_l${l}"] $kind $w $l]
 }
 
 proc capacitor {side} {
-    set name [string map {. p} "cmim_$side"]
-    if {[dict exists $::geometry $name]} {
-        return $name
-    }
-    load $name -silent
-    box 0 0 0 0
-    set parameters [sg13g2::cap_cmim_defaults]
-    dict set parameters w $side
-    dict set parameters l $side
-    sg13g2::cap_cmim_draw $parameters
-    save $name
-    select top cell
-    dict set ::geometry $name [dict create type cap bbox [boxmicrons]]
-    return $name
+    return [capacitor_cell [string map {. p} "cmim_$side"] $side]
 }
 
 proc place {cell x y} {
@@ -550,7 +467,7 @@ foreach tie $ties {
     set xs [dict get $channel $supply]
     rect m1 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs 1] + 0.25}] [expr {$y + 0.15}]
     foreach x $xs {
-        stack $x $y
+        stack $x $y 1 4
         spine_add $supply $x $y
     }
 }
@@ -564,7 +481,7 @@ set y [expr {$low + 0.9}]
 set xs [dict get $channel vss]
 rect m1 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs 1] + 0.25}] [expr {$y + 0.15}]
 foreach x $xs {
-    stack $x $y
+    stack $x $y 1 4
     spine_add vss $x $y
 }
 

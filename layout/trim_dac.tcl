@@ -32,31 +32,10 @@ proc mos {kind w l side {vias 100}} {
     if {$vias != 100} {
         append name _v$vias
     }
-    if {[dict exists $::geometry $name]} {
-        return $name
+    if {![dict exists $::geometry $name]} {
+        dict set ::geometry $name [dict merge \
+            [finger_geometry $name $kind $w $l $side $vias] [dict create side $side]]
     }
-    load $name -silent
-    box 0 0 0 0
-    set parameters [sg13g2::sg13_lv_${kind}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf 1
-    dict set parameters topc [expr {$side eq "t"}]
-    dict set parameters botc [expr {$side eq "b"}]
-    dict set parameters viasrc $vias
-    dict set parameters viadrn $vias
-    sg13g2::sg13_lv_${kind}_draw $parameters
-    save $name
-    select top cell
-    set bbox [boxmicrons]
-    findlabel D
-    lassign [boxmicrons] left stripe_y
-    findlabel S
-    set right [lindex [boxmicrons] 0]
-    findlabel G
-    lassign [boxmicrons] pad_x pad_y
-    dict set ::geometry $name [dict create bbox $bbox left $left right $right \
-        stripe_y $stripe_y pad_x $pad_x pad_y $pad_y side $side]
     return $name
 }
 
