@@ -280,6 +280,10 @@ plots: netlists layout
 	$(call logged,plot,doc/plots/tia_pair.png,$(LOGS)/klayout_plot.log,klayout -zz -r layout/plot.py \
 	    -rd gds=build/gds/tia_pair.gds -rd out=doc/plots/tia_pair.png \
 	    && { test -s doc/plots/tia_pair.png || { echo "layout/plot.py wrote no doc/plots/tia_pair.png"; exit 1; }; })
+	@rm -f doc/plots/rumapdfront.png
+	$(call logged,plot,doc/plots/rumapdfront.png,$(LOGS)/klayout_plot_macro.log,klayout -zz -r layout/plot.py \
+	    -rd gds=build/gds/rumapdfront.gds -rd out=doc/plots/rumapdfront.png -rd size=560x1320 \
+	    && { test -s doc/plots/rumapdfront.png || { echo "layout/plot.py wrote no doc/plots/rumapdfront.png"; exit 1; }; })
 
 # ---- figures against corner ------------------------------------------------
 # One record with the extracted pair and one with the schematic pair

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
-# plot.py   renders the drawn pair to a small PNG
+# plot.py   renders a drawn block to a small PNG
 # ----------------------------------------------------------------------------
-# klayout -zz -r layout/plot.py -rd out=doc/plots/tia_pair.png [-rd gds=...]
+# klayout -zz -r layout/plot.py -rd out=doc/plots/tia_pair.png [-rd gds=...] [-rd size=WxH]
 import pya
 
 gds = globals().get("gds", "build/gds/tia_pair.gds")
 out = globals().get("out", "doc/plots/tia_pair.png")
+width, height = (int(value) for value in globals().get("size", "800x1060").split("x"))
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -36,4 +37,4 @@ for name, layer, colour in shown:
 
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(out, 800, 1060)
+view.save_image(out, width, height)
