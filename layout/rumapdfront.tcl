@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
 # rumapdfront.tcl   draws the macro core and its thin top cell
 # ----------------------------------------------------------------------------
-# The four drawn blocks are read from their GDS unchanged. Between blocks,
-# horizontal runs lie on Metal4 and vertical runs on Metal5, except inside
-# the trim DAC, which has no Metal5, so its lines enter it horizontally on
-# Metal5. apd, outp and outn cross the pair on TopMetal1.
+# The four blocks are read from their GDS unchanged. Between the blocks,
+# runs across lie on Metal4 and runs up or down on Metal5. The trim DAC has
+# no Metal5 of its own, so its lines enter it across on Metal5. apd, outp
+# and outn cross the pair on TopMetal1.
 
 set root [pwd]
 source [file join $root layout draw.tcl]
@@ -55,7 +55,7 @@ proc at {cell x y} {
     return [list [expr {$ox + $x}] [expr {$oy + $y}]]
 }
 
-# ---- wiring helpers ----------------------------------------------------------
+# ---- wiring helpers --------------------------------------------------------
 # A straight run between two points, its ends squared off half a width out
 proc run {layer x0 y0 x1 y1 {w 0.3}} {
     set h [expr {$w / 2.0}]
@@ -63,8 +63,8 @@ proc run {layer x0 y0 x1 y1 {w 0.3}} {
         [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
 }
 
-# A path of points; even legs (horizontal) on Metal4, odd legs on Metal5,
-# with a Via4 at every bend
+# A path of points, across on Metal4 and up or down on Metal5, with a Via4
+# at every inner bend
 proc path {points} {
     set count [expr {[llength $points] / 2}]
     for {set i 0} {$i < $count - 1} {incr i} {
@@ -87,7 +87,7 @@ proc topvia {x y} {
     sg13g2::via5_draw
 }
 
-# ---- control logic supplies and guard ring ----------------------------------
+# ---- control logic supplies and guard ring ---------------------------------
 # The routed block's Metal1 rails are not joined inside it. Each rail takes
 # a stack at the east end, clear of the rows, onto a Metal4 strap.
 set vdd_rails {7.56 15.12 22.68 30.24 37.80}
@@ -113,8 +113,7 @@ setbox 0.3 0.3 43.7 43.7
 sg13g2::subconn_guard_draw
 stack $x_ctrl_vss 0.3 1 4
 
-# ---- supply straps -----------------------------------------------------------
-set x_vss 125.7
+# ---- supply straps ---------------------------------------------------------
 set x_vdd 127.5
 rect m5 125.1 49.35 126.3 $height
 rect m5 126.9 19.85 128.1 $height
@@ -148,7 +147,7 @@ lassign [at cgm_bias 111.2 40.0] x_gen_vss y_gen_vss
 lassign [at cgm_bias 110.6 46.0] x_gen_vdd y_gen_vdd
 supply_taps $x_gen_vss $y_gen_vss $x_gen_vdd $y_gen_vdd
 
-# ---- logic pins --------------------------------------------------------------
+# ---- logic pins ------------------------------------------------------------
 # North pins rise on Metal2 out of the ring to a stack at y_stack.
 set y_stack 44.6
 set north {
@@ -176,7 +175,7 @@ lassign [at ctrl 14.70 0] x_rdy y
 rect m2 [expr {$x_rdy - 0.1}] 0.8 [expr {$x_rdy + 0.1}] [expr {$y + 0.2}]
 stack $x_rdy 1.0 2 5
 
-# ---- trim DAC lines ----------------------------------------------------------
+# ---- trim DAC lines --------------------------------------------------------
 # Each line leaves its logic pin on a Metal5 column down to its own height,
 # then runs east on Metal5 to a Via4 on the DAC's spine. Heights rise with
 # the pin's x, so no column meets another line's run.
@@ -194,7 +193,7 @@ foreach {net spine y} $dac_lines {
     via4 $x_spine $y
 }
 
-# ---- pair and generator logic lines ------------------------------------------
+# ---- pair and generator logic lines ----------------------------------------
 # Each turns west on Metal4 at its own height, lower for a pin further east,
 # and climbs a Metal5 column over the pair's west channel.
 proc column {cell spine} {
@@ -247,7 +246,7 @@ lassign [at tia_pair 0 [dict get $tap vcm]] - y_vcm
 rect m5 [expr {$column - 0.15}] 0.0 [expr {$column + 0.15}] $y_vcm
 via4 $column $y_vcm
 
-# ---- bias lines --------------------------------------------------------------
+# ---- bias lines ------------------------------------------------------------
 # The generator's outputs drop on Metal4 into the strip above the pair's
 # bands, which is free below its clamp capacitors' Metal5. vbp and vbc turn
 # west to the pair's channel; vbtp and vbtn turn east to the gap between
@@ -272,7 +271,7 @@ foreach {net x_gen y_track column spine y_dac} {
     via4 $x_spine $y_dac
 }
 
-# ---- summing node of the replica ---------------------------------------------
+# ---- summing node of the replica -------------------------------------------
 # sumr leaves its Metal5 landing west to the gap between the feedback
 # capacitors and drops straight onto the DAC's output spine.
 lassign [at tia_pair 7.1 29.15] x_sumr y_sumr
@@ -281,21 +280,21 @@ run m5 $x_sumr $y_sumr $x_out $y_sumr
 run m5 $x_out $y_sumr $x_out 64.0
 via4 $x_out 64.0
 
-# ---- apd and outputs on TopMetal1 ---------------------------------------------
+# ---- apd and outputs on TopMetal1 ------------------------------------------
 lassign [at tia_pair -14.5 34.9] x_apd y_apd
 stack $x_apd $y_apd 3 5
 topvia $x_apd $y_apd
 rect m6 0.0 [expr {$y_apd - 0.82}] [expr {$x_apd + 0.82}] [expr {$y_apd + 0.82}]
 
-set outputs [dict create outp [list [at tia_pair -5.5 95.3]] outn [list [at tia_pair 5.5 85.3]]]
+set outputs [dict create outp [at tia_pair -5.5 95.3] outn [at tia_pair 5.5 85.3]]
 foreach net {outp outn} {
-    lassign [lindex [dict get $outputs $net] 0] x y
+    lassign [dict get $outputs $net] x y
     via4 $x $y
     topvia $x $y
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] $width [expr {$y + 0.82}]
 }
 
-# ---- core ports --------------------------------------------------------------
+# ---- core ports ------------------------------------------------------------
 proc edge_port {name layer x0 y0 x1 y1 class use} {
     rect $layer $x0 $y0 $x1 $y1
     setbox $x0 $y0 $x1 $y1
@@ -309,7 +308,7 @@ proc core_ports {} {
     lassign [at tia_pair -14.5 34.9] - y_apd
     edge_port apd m6 0.0 [expr {$y_apd - 0.82}] 1.0 [expr {$y_apd + 0.82}] input signal
     foreach net {outp outn} {
-        lassign [lindex [dict get $::outputs $net] 0] - y
+        lassign [dict get $::outputs $net] - y
         edge_port $net m6 [expr {$::width - 1.0}] [expr {$y - 0.82}] $::width [expr {$y + 0.82}] output signal
     }
     foreach net {lg pd trim0 trim1 trim2 trim3 trim4} {
@@ -338,7 +337,7 @@ save rumapdfront_core
 select top cell
 puts "rumapdfront_core: [boxmicrons]"
 
-# ---- top cell ------------------------------------------------------------------
+# ---- top cell --------------------------------------------------------------
 lassign [boxmicrons] x0 y0
 load rumapdfront -silent
 setbox $x0 $y0 $x0 $y0
@@ -348,7 +347,7 @@ getcell rumapdfront_core
 # the output's landing
 foreach {net output} {fbp outp fbn outn} {
     lassign [dict get $fb $net] x y
-    lassign [lindex [dict get $outputs $output] 0] x_out y_out
+    lassign [dict get $outputs $output] x_out y_out
     run m5 $x $y $x $y_out
     run m5 $x $y_out $x_out $y_out
 }
