@@ -42,7 +42,7 @@ all: netlists channel
 # The tools are looked up when make reads this file, so a missing one stops
 # make before anything is built or simulated, also under -j.
 need_netlists       = xschem tclsh yosys openroad klayout
-need_layout         = magic klayout
+need_layout         = magic klayout tclsh yosys openroad
 need_ctrl_layout    = tclsh yosys openroad klayout
 need_channel        = $(need_netlists) $(need_layout) signoff ngspice
 need_all            = $(need_channel)
