@@ -682,8 +682,162 @@ rows. Its bias outputs leave on the south edge and its logic pins at the
 south-west corner.
 
 The control logic is the flow's routed block of 40 by 40 um (section
-8.2). The macro's cell, which places the four blocks with the wiring
-between them, is not drawn yet.
+8.2).
+
+The macro is drawn as two cells by ``layout/rumapdfront.tcl``, which
+places the four blocks' GDS as they are. The core ``rumapdfront_core``
+holds the blocks and every wire between them, and brings out summ, fbp and
+fbn besides the macro's ports. The top ``rumapdfront`` ties fbp to outp and
+fbn to outn, and carries the prBoundary with its origin at (0, 0) and a pin
+shape on the boundary for every port. The macro measures 168.0 by 408.2 um
+(68,578 um2). The trim DAC lies under the pair with its output under the
+replica's summing node, the control logic in the south-west corner inside
+a substrate ring, and the generator on the pair's north side, whose bias
+lines drop into the free strip at the top of the pair. East of the pair a
+column 39.4 um wide is left for a discriminator, which outp and outn cross
+on TopMetal1, and about 5,300 um2 east of the generator for an ambient
+light servo. Runs across the macro lie on Metal4 and runs up or down on
+Metal5, and vdd and vss run on two Metal5 straps up the east side of the
+pair and the generator to the north edge. Magic writes the LEF, in which
+each layer is one obstruction over the cell apart from the pins.
+
+.. figure:: plots/rumapdfront.png
+
+   The drawn macro, plotted from its GDS by KLayout (``make plots``):
+   generator at the top, pair in the middle, control logic and trim DAC
+   at the bottom.
+
+The macro's pins are listed below. Each pin shape lies on the boundary, on
+the pin datatype of its layer. The trim pins are named trim0 to trim4, and
+trim4 is the sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 34 22
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (um)
+     - Direction
+   * - apd
+     - west
+     - TopMetal1
+     - y = 108.78 to 110.42
+     - input
+   * - outp
+     - east
+     - TopMetal1
+     - y = 169.18 to 170.82
+     - output
+   * - outn
+     - east
+     - TopMetal1
+     - y = 159.18 to 160.82
+     - output
+   * - vcm
+     - south
+     - Metal5
+     - x = 8.19 to 8.49
+     - input
+   * - lg
+     - south
+     - Metal2
+     - x = 13.24 to 13.44
+     - input
+   * - pd
+     - south
+     - Metal2
+     - x = 19.12 to 19.32
+     - input
+   * - trim3
+     - south
+     - Metal2
+     - x = 20.80 to 21.00
+     - input
+   * - trim4
+     - south
+     - Metal2
+     - x = 21.64 to 21.84
+     - input
+   * - trim0
+     - south
+     - Metal2
+     - x = 25.84 to 26.04
+     - input
+   * - trim1
+     - south
+     - Metal2
+     - x = 27.52 to 27.72
+     - input
+   * - trim2
+     - south
+     - Metal2
+     - x = 29.20 to 29.40
+     - input
+   * - vss
+     - north
+     - Metal5 strap
+     - x = 125.10 to 126.30
+     - ground
+   * - vdd
+     - north
+     - Metal5 strap
+     - x = 126.90 to 128.10
+     - power
+
+The wiring between the blocks adds the capacitance below to each net,
+from the extracted macro's total less the blocks' own extractions. The
+bias lines stay within 50 fF and sumr within 20 fF. The two summing nodes
+do not match within 5 %: sumr carries 237.9 fF in all and summ 162.6 fF,
+almost all of the difference from the DAC's own output wiring. The
+benches of section 4 still simulate the generator, the DAC and the logic
+from their netlists with estimated wire loads, and the pair extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 24 22
+
+   * - Net
+     - Macro (fF)
+     - Blocks (fF)
+     - Added (fF)
+   * - vbp
+     - 283.1
+     - 272.0
+     - 11.1
+   * - vbc
+     - 173.0
+     - 161.0
+     - 12.0
+   * - vbtp
+     - 576.1
+     - 543.6
+     - 32.6
+   * - vbtn
+     - 262.0
+     - 230.4
+     - 31.6
+   * - sumr
+     - 237.9
+     - 232.4
+     - 5.5
+   * - summ
+     - 162.6
+     - 162.1
+     - 0.5
+   * - outp with fbp
+     - 192.8
+     - 175.4
+     - 17.3
+   * - outn with fbn
+     - 191.2
+     - 175.4
+     - 15.8
+   * - apd
+     - 8.5
+     - 3.7
+     - 4.9
 
 Each drawn block has a sign-off configuration of its own, with DRC of the
 kit's deck, LVS against its schematic, capacitance extraction, an area
@@ -732,10 +886,12 @@ DAC's and the generator's are listed after them.
      -
      - met
 
-The DAC's sign-off (``signoff run signoff/trim_dac.toml``) and the
-generator's (``signoff run signoff/cgm_bias.toml``) ended in SIGNOFF PASS
-on the committed design. Their rows run at tt, ss_hot and ff_cold on the
-extracted block and are listed below with their worst value.
+The DAC's sign-off (``signoff run signoff/trim_dac.toml``), the
+generator's (``signoff run signoff/cgm_bias.toml``) and the macro's
+(``signoff run signoff/rumapdfront_top.toml``) ended in SIGNOFF PASS on
+the committed design. Their rows run at tt, ss_hot and ff_cold on the
+extracted block and are listed below with their worst value. The
+macro's rows run at tt.
 
 .. list-table::
    :header-rows: 1
@@ -784,6 +940,22 @@ extracted block and are listed below with their worst value.
      - 0.27
      - 1 max (own)
      - %
+     - met
+   * - DRC of the kit's deck and LVS of the whole macro against the
+       macro's netlist without the estimated wire loads
+     - 0 errors, match
+     - 0, match
+     -
+     - met
+   * - Area of the macro
+     - 68,578
+     - 70,000 max (own)
+     - um2
+     - met
+   * - Pulse transimpedance of the whole macro extracted, tt
+     - 68.05
+     - 66.5 to 69.5
+     - dBohm
      - met
 
 .. figure:: plots/tia_pair.png

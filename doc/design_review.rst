@@ -632,10 +632,13 @@ built stand on ``signoff/pending``.
      - In part. The trim DAC is drawn (``layout/trim_dac.tcl``) and
        passes its own configuration: DRC, LVS, extraction, area and the
        step of the extracted DAC in both ranges. The control logic is a
-       routed block of 40 um. The generator is drawn (``layout/cgm_bias.tcl``, 111.35 by 134.15 um, 14,938 um2) and passes its own configuration: DRC, LVS, extraction, area, and its bias levels and supply current against its schematic. The macro's two cells, boundary,
-       pins, LEF and stub are not built.
-     - ``signoff run signoff/trim_dac.toml`` and ``signoff/cgm_bias.toml``; ``signoff/pending``
-       rows ``macro_core``, ``macro_top`` and ``release``.
+       routed block of 40 um. The generator is drawn (``layout/cgm_bias.tcl``, 111.35 by 134.15 um, 14,938 um2) and passes its own configuration: DRC, LVS, extraction, area, and its bias levels and supply current against its schematic. The macro is drawn as a core and
+       a thin top with its boundary at the origin, pin shapes and a LEF
+       (``layout/rumapdfront.tcl``), and ``make release`` writes its views
+       with a Verilog stub (``views/rumapdfront.v``).
+     - ``signoff run`` of ``signoff/trim_dac.toml``,
+       ``signoff/cgm_bias.toml`` and ``signoff/rumapdfront_top.toml``;
+       ``make release``.
    * - 50
      - The benches simulated the netlist that synthesis gives, while the
        flow adds buffers when it places and routes (extracted channel
@@ -668,17 +671,24 @@ built stand on ``signoff/pending``.
        TopMetal stripes, too large for the macro (finding 14).
      - major
      - ctrl is routed on a 40 by 40 um die with Metal1 rails to its edges
-       through the flow's PDN script, no ring and no TopMetal. The
-       macro's area row waits for the macro.
-     - ``flow`` bench: 0 violations, slack 0.60 ns slow and 0.37 ns fast
-       at tt of the last whole run; ``signoff/pending`` row ``macro_top``.
+       through the flow's PDN script, no ring and no TopMetal. The macro
+       places the DAC under the pair, ctrl beside the DAC and the
+       generator on the pair, with no routing channels of their own:
+       168.0 by 408.2 um, 68,578 um2.
+     - ``flow`` bench: 0 violations, slack 0.60 ns slow and 0.37 ns fast;
+       ``signoff/rumapdfront_top.toml`` row ``area``.
    * - 54
      - The benches cannot take the wiring between blocks from another
        configuration's extraction (finding 15).
      - major
-     - Not built. Two cells, ``rumapdfront_core`` in the models
-       configuration and a thin top in its own configuration.
-     - ``signoff/pending`` rows ``macro_core`` and ``macro_top``.
+     - In part. The two cells are drawn: ``rumapdfront_core`` with summ,
+       fbp and fbn brought out, and the thin top with the feedback ties,
+       in a configuration of its own with DRC, LVS, extraction, LEF, area
+       and the channel's pulse transimpedance on the whole macro
+       extracted (68.05 dBohm at tt). The models configuration still
+       lists the four leaves.
+     - ``signoff/rumapdfront_top.toml``; planted fault
+       ``macro_vbc_on_vbp``; ``signoff/pending`` row ``macro_core``.
    * - 55
      - The drawn DAC measures 123.05 by 72.19 um (8,883 um2) against the
        plan's 2,000 um2. Its 1 by 4 um units, seven devices a unit and
@@ -726,3 +736,35 @@ built stand on ``signoff/pending``.
      - ``signoff sim signoff/rumapdfront.toml ref_restart --corner
        ss_cold --samples 12``, run once, before the benches took the
        routed logic netlist.
+   * - 60
+     - sumr runs between the feedback capacitors' plates of the main and
+       the replica amplifier, so outp couples 1.54 fF into the replica's
+       input and outn 0.23 fF into summ.
+     - minor
+     - Accepted, about 0.5 % of outp at the replica's input. Moving sumr
+       to the gap east of the replica's capacitors would remove it.
+     - Extraction of ``signoff/rumapdfront_top.toml``; row
+       ``channel_pulse``.
+   * - 61
+     - The two summing nodes' wiring differs, 237.9 fF on sumr against
+       162.6 fF on summ in the extracted macro, beyond the plan's 5 %.
+       The macro adds 5.5 and 0.5 fF of it; the rest is the DAC's output
+       wiring (row 56).
+     - major
+     - Not settled: a shorter DAC output spine or a matching load on summ.
+     - Extraction of ``signoff/rumapdfront_top.toml``; ``signoff/pending``
+       row ``macro_core``.
+   * - 62
+     - Six logic lines climb the macro's west edge under the apd line on
+       TopMetal1, up to 0.13 fF each to apd.
+     - minor
+     - Accepted. hold and hold_b move only at power-down and wake-up.
+     - Extraction of ``signoff/rumapdfront_top.toml``.
+   * - 63
+     - ctrl's Metal1 rails are not joined inside the routed block, so it
+       would float in the macro without straps.
+     - major
+     - Via stacks on every rail at the block's east end land on two Metal4
+       straps, which join the DAC's supply spines and the macro's Metal5
+       straps.
+     - LVS of ``signoff/rumapdfront_top.toml``.

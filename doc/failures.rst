@@ -487,3 +487,13 @@ each fixed as listed.
 The extracted generator's bias levels differ from the schematic's by at
 most 1.62 mV (vbc in the low range at ff_cold), mostly from the heads of
 the resistor segments into which R1, R2 and R3 are cut.
+
+1.28 Macro's feedback ties missed the capacitor plates
+------------------------------------------------------
+
+The first LVS of the macro's top found outp and outn each short of one
+capacitor's bottom plate and two resistor ends, with fbp and fbn on nets
+of their own. The ties from the outputs to the feedback nodes started on
+the feedback capacitors' bottom plates at a height where the plates have
+already ended, except for a tab 1 um wide at x = -11.1 and +11.1 um in the
+pair's coordinates. The ties now start on the tabs, and LVS matches.

@@ -116,7 +116,7 @@ image, and the rest are Debian packages, installed as described under Use.
 | `signoff` | the machine's image | the project's sign-off: runs every bench at every corner and judges each figure against the specification's limits |
 | ngspice 45 | the machine's image | all simulation, with the kit's OSDI models |
 | xschem | the machine's image | netlists the leaf schematics |
-| Magic 8.3 | the machine's image, with the kit's device generators | draws the main and replica pair (`layout/tia_pair.tcl`), the trim DAC (`layout/trim_dac.tcl`) and the generator (`layout/cgm_bias.tcl`) |
+| Magic 8.3 | the machine's image, with the kit's device generators | draws the main and replica pair (`layout/tia_pair.tcl`), the trim DAC (`layout/trim_dac.tcl`), the generator (`layout/cgm_bias.tcl`) and the macro (`layout/rumapdfront.tcl`), and writes its LEF |
 | KLayout 0.30 and its Python module | the machine's image | writes the kit's pnp cell for the generator (`layout/pnp.py`), adds the resistor marker layers to the pair's GDS, and draws its plot |
 | Icarus Verilog 13 | the machine's image | the real-number model, the only simulator it has been run in, and the logic bench, on the RTL and on the gate netlist of the control logic |
 | Yosys with read_slang, OpenROAD 26Q2 and OpenROAD-flow-scripts in `$FLOW_HOME` | the machine's image | synthesis of the control logic into kit cells, and its place and route |
@@ -165,12 +165,13 @@ All of them take `PLOT_RUNS=folder` for their simulation folders (default
 
 | target | runs | writes |
 |---|---|---|
-| `make netlists` | xschem on the leaf schematics, and the place and route of the control logic | `build/cells/*.spice` |
+| `make netlists` | xschem on the leaf schematics, the place and route of the control logic, and the macro's netlist without the estimated wire loads, for its LVS | `build/cells/*.spice` |
 | `make ctrl_layout` | the same route of the control logic | `build/gds/ctrl.gds` |
-| `make layout` | Magic on `layout/tia_pair.tcl`, `layout/trim_dac.tcl` and `layout/cgm_bias.tcl`, one at a time, after KLayout writes the generator's pnp cell | `build/gds/tia_pair.gds`, `build/gds/trim_dac.gds`, `build/gds/cgm_bias.gds` |
+| `make layout` | Magic on `layout/tia_pair.tcl`, `layout/trim_dac.tcl`, `layout/cgm_bias.tcl` and the macro's `layout/rumapdfront.tcl`, one at a time, after KLayout writes the generator's pnp cell | `build/gds/*.gds`, `build/lef/rumapdfront.lef` |
+| `make release` | `make netlists layout`, an extraction of the macro and the model's fit at the five corners | `build/release/`: the macro's GDS, LEF, netlist and extracted netlist, the Verilog stub, the model with a parameter file per corner, the datasheet |
 | `make sweeps` | `rq_sweep` and `cf_sweep` at tt, ss_hot and ss_cold, and `linear` at the five corners, with the extracted pair | `doc/runs/rq_sweep_*.txt`, `doc/runs/cf_sweep_*.txt`, `doc/runs/linear_*.txt` |
 | `make crossings` | each block's shortest bench at the six crossings of the supply, temperature and process ranges (`benches/crossings.toml`) | `doc/runs/crossings_*.txt` |
-| `make plots` | the ac, step and wake-up curves at the five corners, the input noise density at tt and ss_hot, and the drawn pair | `doc/plots/transimpedance.png`, `step.png`, `wake.png`, `noise.png` and `tia_pair.png` |
+| `make plots` | the ac, step and wake-up curves at the five corners, the input noise density at tt and ss_hot, the drawn pair and the drawn macro | `doc/plots/transimpedance.png`, `step.png`, `wake.png`, `noise.png`, `tia_pair.png` and `rumapdfront.png` |
 | `make corner_plots` | the key figures at the five corners, once with the extracted pair and once with the schematic pair (`benches/schematic.toml`) | `doc/runs/corners_extracted.txt`, `doc/runs/corners_schematic.txt`, `doc/plots/corners.png` |
 | `make pulse_train` | the model's pulse train at tt and ss_cold | `doc/runs/pulse_train_*.txt`, `doc/plots/pulse_train.png` |
 | `make dynamic_range` | the model's dynamic range at tt and ss_cold | `doc/runs/dynamic_range_*.txt`, `doc/plots/dynamic_range.png` |
@@ -191,7 +192,8 @@ wakeup must miss. The target stops with an error when the row is met.
 |---|---|
 | `cells/` | one folder a leaf block: xschem schematic and symbol, typed out by the Tcl generator beside them |
 | `spice/` | the levels above the leaves: `tia_pair` and the macro `rumapdfront` |
-| `layout/` | the Magic scripts that draw `tia_pair`, `trim_dac` and `cgm_bias`, their few shared drawing procedures, the KLayout script of the generator's pnp cell, and the KLayout plot script |
+| `layout/` | the Magic scripts that draw `tia_pair`, `trim_dac`, `cgm_bias` and the macro `rumapdfront`, their few shared drawing procedures, the KLayout script of the generator's pnp cell, and the KLayout plot script |
+| `views/` | the macro's Verilog stub, with power pins under `USE_POWER_PINS` |
 | `rtl/` | SystemVerilog of the control logic `ctrl`, which `make netlists` routes into `build/cells/ctrl.spice` |
 | `model/` | the real-number SystemVerilog model of the macro and its own testbenches (bandwidth and step, pulse train, dynamic range) |
 | `tb/` | Icarus testbenches of the control logic and the model |
@@ -199,7 +201,7 @@ wakeup must miss. The target stops with an error when the row is met.
 | `benches/` | ngspice decks, the trim command and the configurations of the sweeps, the crossings and the schematic pair |
 | `tcl/` | measurement, ngspice and schematic packages |
 | `tests/` | tcltest suite, its own cases in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configurations of the macro, of the drawn pair, of the drawn trim DAC, of the drawn generator and of a crossing case, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the macro's rows, of the drawn macro, of the drawn pair, of the drawn trim DAC, of the drawn generator and of a crossing case, the locked limits and the pending list |
 | `doc/` | datasheet, design review and failure notes; `doc/runs/` and `doc/plots/` are generated by `make sweeps`, `make crossings`, `make plots`, `make corner_plots`, `make pulse_train`, `make dynamic_range` and `make wake_slow_vbtn` |
 
 ## License
