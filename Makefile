@@ -195,10 +195,15 @@ model: netlists layout
 test: netlists
 	tclsh tests/all.tcl
 
+# With eight simulations side by side on eight cores, a trim run took about
+# 50 s of CPU time against 33 s with three, so the sign-off runs four at a
+# time.
+SIGNOFF_JOBS ?= 4
+
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 check: test signoff

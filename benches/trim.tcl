@@ -87,16 +87,16 @@ proc solve {} {
     return $text
 }
 
-# Solves codes 0, +8 and -8, then the code that they point to and its
+# Solves codes 0 and +8, then the code that they point to and its
 # neighbour on the side where the offset changes sign. Every solve is
 # echoed; the choice is made in Tcl. Each op opens a plot of its own, so the
 # offsets are carried in shell variables.
 proc search_script {} {
     set text ""
-    foreach {code name} {0 zero 8 up -8 down} {
+    foreach {code name} {0 zero 8 up} {
         append text "  let kv = $code\n[solve]  set offset_$name = \"\$&offset\"\n"
     }
-    append text "  let step = ((\$offset_up) - (\$offset_down))/16
+    append text "  let step = ((\$offset_up) - (\$offset_zero))/8
   if abs(step) < 0.1m
     echo \"error: the trim step is \$&step V, so the channel is held or dead\"
     quit 1
@@ -185,11 +185,11 @@ if {$header eq $ttHeader} {
 } else {
     set held [offsets [simulate [file join $dir held] \
         [deck "trim held at [ngspice::need SIGNOFF_CORNER]" $header \
-            [list_script [lsort -unique -integer [list 0 -8 8 $code]]]]] $tolerance]
+            [list_script [lsort -unique -integer [list 0 8 $code]]]]] $tolerance]
 }
 
-set stepTt   [expr {([dict get $search 8] - [dict get $search -8])/16.0}]
-set stepHere [expr {([dict get $held 8] - [dict get $held -8])/16.0}]
+set stepTt   [expr {([dict get $search 8] - [dict get $search 0])/8.0}]
+set stepHere [expr {([dict get $held 8] - [dict get $held 0])/8.0}]
 puts "code = $code"
 puts "offset_raw_mv = [format %.4f [expr {[dict get $held 0]*1e3}]]"
 puts "offset_mv = [format %.4f [expr {abs([dict get $held $code])*1e3}]]"

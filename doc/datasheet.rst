@@ -1094,7 +1094,9 @@ supply (1.2 V), with no light on the APD. The procedure is:
    vdiff at each.
 3. Keep the code that brings vdiff closest to 0 V for trim[4:0].
 
-The ``trim`` bench finds the code in the same way, from DC solves at tt.
+The ``trim`` bench finds the code from DC solves at tt: codes 0 and +8
+give the step, the code that they point to is solved with its neighbour
+on the side where vdiff changes sign, and the closest of these is kept.
 The code is then held at every supply and temperature. Over 12 mismatch
 samples the code chosen at tt leaves at most 0.57 mV at any corner
 (section 4.2). In use, the output must not be read until 1 us after pd

@@ -591,9 +591,13 @@ built stand on ``signoff/pending``.
      - major
      - The trim command sets each code on the harness's five bit sources
        (``alter``), so the netlist is not expanded again for each solve,
-       searches with five solves instead of six, and at tt takes the held
-       codes from its search. A run at ss_cold fell from about 70 to 37 s
-       and one at tt to 20 s, with the same figures. A first cut decoded
+       takes the step from codes 0 and +8 alone, searches with four solves
+       instead of six, holds three codes instead of four, and at tt takes
+       the held codes from its search. A run at ss_cold fell from about
+       70 to 33 s and one at tt to about 20 s, with the same chosen codes. The
+       sign-off runs four simulations at a time, because with eight side by
+       side on the eight cores a trim run took about 50 s of CPU time
+       against 33 s with three. A first cut decoded
        one code voltage with behavioural sources, and a cold solve at
        ff_cold, sample 10, failed every fallback with them. The bits are
        now sources of 0 or 1 V scaled to vdd by linear sources, and the
