@@ -594,7 +594,7 @@ built stand on ``signoff/pending``.
        takes the step from codes 0 and +8 alone, searches with four solves
        instead of six, holds three codes instead of four, and at tt takes
        the held codes from its search. A run at ss_cold fell from about
-       70 to 33 s and one at tt to about 20 s, with the same chosen codes. The
+       70 to 33 s and one at tt to about 20 s, with the same code at both without mismatch. The
        sign-off runs four simulations at a time, because with eight side by
        side on the eight cores a trim run took about 50 s of CPU time
        against 33 s with three. A first cut decoded
