@@ -227,7 +227,7 @@ listed below.
 ------------------------------
 
 The figures of this section come from the whole ``signoff run`` of
-``signoff/rumapdfront.toml`` on 2026-12-25 on the committed design. Its
+``signoff/rumapdfront.toml`` in CI on 2026-12-26 on the committed design. Its
 verdict was SIGNOFF OPEN, for the rows listed under verification status.
 In that run the main and replica pair is drawn and extracted (capacitance
 only) in every bench that holds it, the generator and the trim DAC are
@@ -272,14 +272,14 @@ ends are given.
      - %
      - met
    * - Phase margin, main loop
-     - 75.6
-     - 74.3 (ff_cold)
+     - 75.2
+     - 73.9 (ff_cold)
      - 60 min
      - deg
      - met
    * - Phase margin, replica loop
-     - 75.8
-     - 74.9 (ff_cold)
+     - 75.5
+     - 74.6 (ff_cold)
      - 60 min
      - deg
      - met
@@ -290,20 +290,20 @@ ends are given.
      - deg
      - met
    * - Offset after trim, 12 samples
-     - 0.48
-     - 0.57 (ff_cold, sample 6)
+     - 0.42
+     - 0.74 (ss_cold, sample 11)
      - 1.5 max
      - mV
      - met
    * - Untrimmed offset sigma, 12 samples at tt
-     - 0.79
+     - 1.40
      -
      - 4 max
      - mV
      - met (stretch)
    * - Wake-up from PD release to 2 mV
-     - 0.28
-     - 0.45 (ss_hot)
+     - 0.37
+     - 0.48 (ss_cold)
      - 1 max
      - us
      - met
@@ -315,13 +315,13 @@ ends are given.
      - met
    * - Active power, no light, code 0
      - 1.18
-     - 1.94 (ff_hot)
+     - 1.95 (ff_hot)
      - 7.2 max at tt
      - mW
      - met
    * - Power-down supply current
-     - 0.006
-     - 0.23 (ff_hot)
+     - 0.011
+     - 0.47 (ff_hot)
      - 2 max at ff_hot
      - uA
      - met
@@ -362,11 +362,24 @@ ends are given.
      - mV
      - not met (own row), pending
    * - Awake, 5 mA: vdd less the peak of sum
-     - 322
-     - 36 (ss_cold)
+     - 321
+     - 34 (ss_cold)
      - 0 min
      - mV
      - met (own row)
+   * - Trim reference restarted from a second state or from zero supply,
+       15 mV of OTA offset: node a against its normal level
+     - 0.000
+     - 0.002 (ss_cold)
+     - 10 max
+     - mV
+     - met (own row)
+   * - -3 dB bandwidth against the plan's target
+     - 131.8
+     - 105.6 (ss_cold)
+     - 110 min
+     - MHz
+     - not met (stretch)
 
 Rows marked "own row" are the project's own and not the specification's.
 A stretch row is printed and gates nothing.
@@ -555,37 +568,37 @@ gm Rf_low is read from the tia schematic's operating point by the
      - Status
    * - Midband transimpedance
      - 56.23
-     - 55.61 (ff_cold), 56.73 (ss_hot)
+     - 55.61 (ff_hot), 56.73 (ss_hot)
      - 54.5 to 57.5
      - dBohm
      - met
    * - -3 dB bandwidth, on-chip R_Q
      - 199.0
-     - 160.1 (ss_cold)
+     - 160.2 (ss_cold)
      - 100 min
      - MHz
      - met
    * - Step overshoot, 40 uA
      - 0.53
-     - 0.75 (ss_cold)
+     - 0.74 (ss_cold)
      - 5 max
      - %
      - met
    * - Phase margin, main loop
-     - 83.6
-     - 82.1 (ff_cold)
+     - 83.0
+     - 81.4 (ff_cold)
      - 60 min
      - deg
      - met
    * - Phase margin, replica loop
-     - 83.6
-     - 82.2 (ff_cold)
+     - 83.1
+     - 81.5 (ff_cold)
      - 60 min
      - deg
      - met
    * - Phase margin shift, R_Q bypassed
-     - 0.75
-     - 0.87 (ff_cold)
+     - 0.74
+     - 0.86 (ff_cold)
      - 3 max
      - deg
      - met
@@ -602,20 +615,20 @@ gm Rf_low is read from the tia schematic's operating point by the
      - uA
      - not met at ss_cold, pending
    * - Offset after trim, 12 samples, own code per range
-     - 0.47
-     - 0.69 (ff_hot, sample 1)
+     - 0.52
+     - 0.68 (ff_hot, sample 6)
      - 1.5 max
      - mV
      - met
    * - Change of lg while awake, to 2 mV
-     - 0.006
-     - 0.008 (ss_cold)
+     - 0.002
+     - 0.005 (ss_hot)
      - 1 max
      - us
      - met
    * - Least Vds - Vdsat, input and cascode units (tia schematic)
      - 89.8
-     - 56.5 (ff_hot)
+     - 56.2 (ff_hot)
      - 30 min
      - mV
      - met
@@ -1098,7 +1111,7 @@ The ``trim`` bench finds the code from DC solves at tt: codes 0 and +8
 give the step, the code that they point to is solved with its neighbour
 on the side where vdiff changes sign, and the closest of these is kept.
 The code is then held at every supply and temperature. Over 12 mismatch
-samples the code chosen at tt leaves at most 0.57 mV at any corner
+samples the code chosen at tt leaves at most 0.74 mV at any corner
 (section 4.2). In use, the output must not be read until 1 us after pd
 falls.
 
@@ -1518,7 +1531,7 @@ because density is judged on the chip after its fill, and the stock fill
 does not reach them on a lone 40 um block. The bench also checks that its
 route gives the same CDL and DEF as ``make netlists``, so its DRC covers
 the block that the macro places. The table gives the figures of
-the whole run of 2026-12-25.
+the whole run in CI of 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -1537,10 +1550,10 @@ the whole run of 2026-12-25.
      - 0
      - 0 max
    * - Worst slack, slow corner (hold)
-     - 0.615 ns
+     - 0.602 ns
      - 0 min
    * - Worst slack, fast corner (hold)
-     - 0.375 ns
+     - 0.369 ns
      - 0 min
 
 The planted fault of the sign bit decoded the wrong way round is caught by
@@ -1551,19 +1564,29 @@ LVS of the routed block is claimed.
 9 Verification status
 =====================
 
-The verdict of the whole ``signoff run`` of the macro on 2026-12-25 is
-SIGNOFF OPEN, and the macro is not signed off. Only SIGNOFF PASS signs it
-off. Every binding row of the specification is met at all five corners
-with the extracted pair and the low range's switches in place, as are the
-model's agreement and R_Q rows at all five corners and the five logic
-rows. ``signoff/tia_pair.toml`` ends in SIGNOFF PASS (DRC, LVS,
-extraction, area and hold resistance). The six planted faults are caught:
-the bias start-up removed (start-up and wake-up rows), rdy tied low
-(wake-up), a gate opened in the layout (LVS), R_Q drawn a decade too
-large (R_Q pole ratio), the trim sign decoded the wrong way round (logic
-bench) and the switch of R_C_low gated by bias_en, so that vbc is not
-lifted in the low range (the low range's cascode-margin row, 16 mV at
-ss_hot on the schematic).
+The verdict of the whole ``signoff run`` of the macro's rows
+(``signoff/rumapdfront.toml``) in CI on 2026-12-26 is SIGNOFF OPEN, and
+the macro is not signed off. Only SIGNOFF PASS signs it off. Every binding
+row of the specification is met at all five corners with the extracted
+pair and the low range's switches in place, as are the model's agreement
+and R_Q rows at all five corners, the five logic rows and the trim
+reference's restart row. The plan's bandwidth target of 110 MHz, a
+stretch row, is missed at ss_cold with 105.58 MHz (design failures, section
+1.23). The seven planted faults are caught: the bias start-up removed
+(start-up and wake-up rows), rdy tied low (wake-up), the trim reference's
+old kick detector put back (restart row), R_Q drawn a decade too large
+(R_Q pole ratio), the trim sign decoded the wrong way round (logic bench)
+and the switch of R_C_low gated by bias_en (the low range's cascode-margin
+row). The configurations of the drawn pair, the trim DAC, the generator
+and the whole macro end in SIGNOFF PASS, each with a planted fault in its
+drawing caught by LVS.
+
+These rows still simulate the generator, the trim DAC and the routed
+control logic from their netlists with estimated wire loads, and the pair
+extracted. The whole macro extracted runs only the pulse transimpedance
+at tt (section 5). Listing the drawn core in the rows, so that every row
+runs on one extraction with the wiring between the blocks, is open and
+stands on the project's pending list.
 
 Two rows of the project's own were not met in that run, and they stand on
 the project's pending list.
@@ -1573,7 +1596,7 @@ the project's pending list.
    :widths: 34 40 26
 
    * - Row
-     - Figure in the run of 2026-12-25
+     - Figure in the run of 2026-12-26
      - Status
    * - Power-down, 5 mA: vdd less the peak of sum (own row)
      - -96 mV at ss_cold
@@ -1586,17 +1609,14 @@ The power-down clamp at 5 mA was not reached in six attempts, which are
 recorded in the design failures, section 1.13, and the low range's linear
 range at ss_cold in four, section 1.18.
 
-In the DC solves of the trim bench the trim reference of the generator
-twice settled in a second state (mismatch sample 7 at ff_cold at code +8,
-sample 3 at ff_cold in the low range), with node a of the bandgap at
-0.28 to 0.29 V and vbtp 0.1 V high. The trim step read there is 0.57 and 0.62 mV
-instead of about 1 mV. A wake-up transient of the same sample reaches the
-right state at every code tried, but the second state holds once it is
-reached (design failures, section 1.20). The offset rows use the code held
-from tt and are not affected in that run.
+The second state of the trim reference, which two DC solves of the trim
+bench met at ff_cold in the run of 2026-12-25, is gone. With the start-up
+detector of section 3.3 the restart bench finds no second state at any
+corner (worst 0.0017 mV against 10 mV), and the trim step read in all 120
+trim runs lies between 0.84 and 1.12 mV.
 
 The crossings of the ranges (``make crossings``, extracted pair, recorded
-in ``doc/runs/``) were run again with the low range, and its ``ac_low``,
+in ``doc/runs/`` on 2026-12-25, before the repairs above) were run again with the low range, and its ``ac_low``,
 ``step_low`` and ``range_change`` benches were added to them. Every row is
 met at the six crossings but the power-down clamp at 5 mA, with little
 margin in two places: the main range's overshoot is 4.93 % with ss

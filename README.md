@@ -33,70 +33,79 @@ to 1.32 V over -20 to 85 C on sg13_lv devices only.
 ## Results
 
 The table below is the row table (`spec/table.md`) of the whole
-`signoff run signoff/rumapdfront.toml` of 2026-12-25 on the committed
-design, copied unchanged. Its verdict was SIGNOFF OPEN, with two rows of
-the project's own unmet, the power-down clamp at 5 mA and the low range's
-linear range at ss_cold, which stand on the pending list that CI prints.
-The rows that begin with "low range" run with `lg` high. The main and
-replica pair is drawn and extracted (capacitance only) in every bench that
-holds it. The generator and the trim DAC are schematics with junction
-areas and estimated wire loads, and the control logic is the kit-cell
-netlist that synthesis of its RTL gives. The sign-off table labels such
-rows "met on the schematic". The exceptions are the start-up row, whose
-bench holds the generator alone, the cascode margins, which read the tia
-schematic for their operating point, the rule rows, which read the drawn
-GDS, and the logic rows, which come from Icarus and the OpenROAD flow.
-The model rows compare the real-number model, simulated in Icarus, with
-the transistors at each corner, in the main range only. All six planted
-faults were caught. `signoff run signoff/tia_pair.toml`, the drawn pair
-alone, ended in SIGNOFF PASS (DRC, LVS, extraction, an area of
-24,017 um2 and a hold resistance of 0.60 kohm at ss_hot), and
-`signoff run signoff/crossing.toml` in SIGNOFF PASS.
+`signoff run signoff/rumapdfront.toml` in CI on 2026-12-26 on the
+committed design, copied unchanged. Its verdict was SIGNOFF OPEN, with two
+rows of the project's own unmet, the power-down clamp at 5 mA and the low
+range's linear range at ss_cold, which stand on the pending list that CI
+prints beside the macro's core, not yet listed in these rows. The rows
+that begin with "low range" run with `lg` high. The main and replica pair
+is drawn and extracted (capacitance only) in every bench that holds it.
+The generator and the trim DAC are drawn and pass their own sign-off, but
+these rows simulate them from their schematics with junction areas and
+estimated wire loads, and the control logic from the routed netlist of its
+block. The sign-off table labels such rows "met on the schematic". The
+exceptions are the start-up row, whose bench holds the generator alone,
+the cascode margins, which read the tia schematic for their operating
+point, the rule rows, which read the drawn GDS, and the logic rows, which
+come from Icarus and the OpenROAD flow. The model rows compare the
+real-number model, simulated in Icarus, with the transistors at each
+corner, in the main range only. The stretch row of the plan's 110 MHz is
+missed at ss_cold. All seven planted faults were caught. `signoff run`
+ended in SIGNOFF PASS on `signoff/tia_pair.toml` (the drawn pair, an area
+of 24,017 um2), `signoff/trim_dac.toml` (the drawn DAC, 8,883 um2),
+`signoff/cgm_bias.toml` (the drawn generator, 14,938 um2) and
+`signoff/rumapdfront_top.toml` (the whole macro drawn: DRC, LVS against
+its netlist, extraction, its LEF, an area of 68,578 um2 and a pulse
+transimpedance of 68.05 dBohm at tt on the whole macro extracted), each
+with a planted fault in its drawing caught by LVS, and on
+`signoff/crossing.toml`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | midband transimpedance, outp minus outn per APD current, with the on-chip R_Q | at least 66.5, at most 69.5 | 67.219 | dBohm | ff_cold | 67.219 | 68.77 | met on the schematic |
 | -3 dB bandwidth of the transimpedance, with the on-chip R_Q | at least 100 | 105.58 | MHz | ss_cold | 105.58 | 161.9 | met on the schematic |
-| overshoot of the differential output for a 10 uA input step | at most 5 | 3.3014 | % | ff_hot | 2.6958 | 3.3014 | met on the schematic |
-| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.5715 | mV | ff_cold sample 6 | 0.0049 | 0.5715 | met on the schematic |
-| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.45347 | us | ss_hot | 0.19346 | 0.45347 | met on the schematic |
-| supply power, active, no light, trim code 0 | at most 7.2 | 1.1782 | mW | tt | 1.1782 | 1.1782 | met on the schematic |
-| vdd current with PD high | at most 2 | 0.23082 | uA | ff_hot | 0.23082 | 0.23082 | met on the schematic |
-| input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 59.354 | nA | tt | 59.354 | 59.354 | met on the schematic (stretch) |
-| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 0.79362 | mV | tt, sigma of 12 samples | 0.79362 | 0.79362 | met on the schematic (stretch) |
-| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.053 | dBohm | tt | 68.053 | 68.053 | met on the schematic |
-| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.78 | dBohm | ss_hot | 67.227 | 68.78 | met on the schematic |
-| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 74.273 | deg | ff_cold | 74.273 | 76.8 | met on the schematic |
-| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.919 | deg | ff_cold | 74.919 | 76.756 | met on the schematic |
-| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 0.5514 | deg | ff_cold | 0.4071 | 0.5514 | met on the schematic |
-| constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20914 | us | ss_hot | 0.10067 | 0.20914 | met on the schematic |
-| magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 | 0.1912 | % | ss_cold | 0.0544 | 0.1912 | met on the schematic |
-| R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 | 68.173 |  | ff_cold | 68.173 | 92.209 | met on the schematic |
+| overshoot of the differential output for a 10 uA input step | at most 5 | 3.301 | % | ff_hot | 2.6911 | 3.301 | met on the schematic |
+| magnitude of the differential output offset after trim; one code chosen at tt for each mismatch sample, held at every corner | at most 1.5 | 0.7434 | mV | ss_cold sample 11 | 0.0004 | 0.7434 | met on the schematic |
+| from the PD release edge to the differential output within 2 mV of its final value | at most 1 | 0.47746 | us | ss_cold | 0.15106 | 0.47746 | met on the schematic |
+| supply power, active, no light, trim code 0 | at most 7.2 | 1.1823 | mW | tt | 1.1823 | 1.1823 | met on the schematic |
+| vdd current with PD high | at most 2 | 0.46895 | uA | ff_hot | 0.46895 | 0.46895 | met on the schematic |
+| input-referred noise current integrated from 1 kHz to 100 MHz, by .noise | at most 80 | 59.355 | nA | tt | 59.355 | 59.355 | met on the schematic (stretch) |
+| sigma of the untrimmed differential output offset (code 0) over the mismatch run at tt | at most 4 | 1.3979 | mV | tt, sigma of 12 samples | 1.3979 | 1.3979 | met on the schematic (stretch) |
+| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.052 | dBohm | tt | 68.052 | 68.052 | met on the schematic |
+| whole channel from PD release, trim applied: flat-top differential pulse per 10 uA, 20 ns APD pulse | at least 66.5, at most 69.5 | 68.778 | dBohm | ss_hot | 67.227 | 68.778 | met on the schematic |
+| voltage-loop phase margin of the main TIA with the APD model behind the on-chip R_Q | at least 60 | 73.942 | deg | ff_cold | 73.942 | 76.464 | met on the schematic |
+| voltage-loop phase margin of the replica TIA with its dummy capacitance and the trim DAC | at least 60 | 74.584 | deg | ff_cold | 74.584 | 76.458 | met on the schematic |
+| magnitude of the change in the main loop's phase margin between the on-chip R_Q and R_Q bypassed | at most 3 | 0.5533 | deg | ff_cold | 0.4084 | 0.5533 | met on the schematic |
+| constant-gm generator from an all-zero state: supply settled to bias current within 1% of final | at most 1 | 0.20973 | us | ss_hot | 0.10143 | 0.20973 | met on the schematic |
+| magnitude of the model's -3 dB bandwidth error against the transistors' at the same corner | at most 10 | 0.1944 | % | ss_cold | 0.0574 | 0.1944 | met on the schematic |
+| R_Q pole (on-chip R_Q with C_PD) over the real part of the fitted closed-loop pair | at least 10 | 68.167 |  | ff_cold | 68.167 | 92.202 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after power-down acts, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and design-rule violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.615 | ns | tt | 0.615 | 0.615 | met |
-| worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.3748 | ns | tt | 0.3748 | 0.3748 | met |
-| least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 41.73 | mV | ss_hot | 41.73 | 72.17 | met on the schematic |
-| power-down, 10 uA DC into apd: largest distance of outp or outn from the vcm source behind 1 kohm | at most 20 | 15.868 | mV | ss_cold | 0.042007 | 15.868 | met on the schematic |
-| power-down, 1 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 75.723 | mV | ss_cold | 75.723 | 397.27 | met on the schematic |
-| power-down, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | -95.591 | mV | ss_cold | -95.591 | 191.8 | missed on the schematic |
-| awake, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 0.036077 | V | ss_cold | 0.036077 | 0.51675 | met on the schematic |
-| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 68.188 | nA | ss_hot | 52.894 | 68.188 | met on the schematic (stretch) |
-| supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.9397 | mW | ff_hot | 0.69144 | 1.9397 | met on the schematic (stretch) |
-| vdd current with PD high, at every corner | at most 2 | 0.23082 | uA | ff_hot | 0.00083399 | 0.23082 | met on the schematic (stretch) |
+| worst setup and hold slack at the slow corner, 5% derate | at least 0 | 0.6022 | ns | tt | 0.6022 | 0.6022 | met |
+| worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.3693 | ns | tt | 0.3693 | 0.3693 | met |
+| least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 41.74 | mV | ss_hot | 41.74 | 72.17 | met on the schematic |
+| power-down, 10 uA DC into apd: largest distance of outp or outn from the vcm source behind 1 kohm | at most 20 | 15.868 | mV | ss_cold | 0.042006 | 15.868 | met on the schematic |
+| power-down, 1 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 75.719 | mV | ss_cold | 75.719 | 397.3 | met on the schematic |
+| power-down, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | -95.595 | mV | ss_cold | -95.595 | 191.82 | missed on the schematic |
+| awake, 5 mA for 20 ns into apd: vdd less the peak of the main summing node | at least 0 | 0.034392 | V | ss_cold | 0.034392 | 0.51685 | met on the schematic |
+| trim reference with 15 mV of OTA offset, codes -15, 0 and +15: node a of any second DC state, and node a 2.1 us after a start there and from zero, against its normal level | at most 10 | 0.0016935 | mV | ss_cold | 0 | 0.0016935 | met on the schematic |
+| input-referred noise current, 1 kHz to 100 MHz, at every corner | at most 80 | 68.192 | nA | ss_hot | 52.894 | 68.192 | met on the schematic (stretch) |
+| supply power, active, no light, trim code 0, at every corner | at most 7.2 | 1.9461 | mW | ff_hot | 0.69422 | 1.9461 | met on the schematic (stretch) |
+| -3 dB bandwidth of the main range with the on-chip R_Q, against the plan's target | at least 110 | 105.58 | MHz | ss_cold | 105.58 | 161.9 | missed on the schematic (stretch) |
+| vdd current with PD high, at every corner | at most 2 | 0.46895 | uA | ff_hot | 0.0010969 | 0.46895 | met on the schematic (stretch) |
 | low range: midband transimpedance with the on-chip R_Q | at least 54.5, at most 57.5 | 56.734 | dBohm | ss_hot | 55.611 | 56.734 | met on the schematic |
-| low range: -3 dB bandwidth with the on-chip R_Q | at least 100 | 160.08 | MHz | ss_cold | 160.08 | 245.35 | met on the schematic |
-| low range: overshoot for a 40 uA input step | at most 5 | 0.74975 | % | ss_cold | 0.4913 | 0.74975 | met on the schematic |
-| low range: phase margin of the main loop with the APD model behind R_Q | at least 60 | 82.068 | deg | ff_cold | 82.068 | 85.178 | met on the schematic |
-| low range: phase margin of the replica loop | at least 60 | 82.183 | deg | ff_cold | 82.183 | 85.184 | met on the schematic |
-| low range: change in the main loop's phase margin with R_Q bypassed | at most 3 | 0.86985 | deg | ff_cold | 0.5877 | 0.86985 | met on the schematic |
-| low range: R_Q pole over the real part of the fitted closed-loop pair | at least 10 | 29.557 |  | ff_cold | 29.557 | 47.604 | met on the schematic |
+| low range: -3 dB bandwidth with the on-chip R_Q | at least 100 | 160.17 | MHz | ss_cold | 160.17 | 245.34 | met on the schematic |
+| low range: overshoot for a 40 uA input step | at most 5 | 0.74244 | % | ss_cold | 0.48605 | 0.74244 | met on the schematic |
+| low range: phase margin of the main loop with the APD model behind R_Q | at least 60 | 81.437 | deg | ff_cold | 81.437 | 84.595 | met on the schematic |
+| low range: phase margin of the replica loop | at least 60 | 81.542 | deg | ff_cold | 81.542 | 84.624 | met on the schematic |
+| low range: change in the main loop's phase margin with R_Q bypassed | at most 3 | 0.8594 | deg | ff_cold | 0.5795 | 0.8594 | met on the schematic |
+| low range: R_Q pole over the real part of the fitted closed-loop pair | at least 10 | 29.555 |  | ff_cold | 29.555 | 47.666 | met on the schematic |
 | low range: DC input current where the incremental transimpedance is 1 dB off its small-signal value, either way | at least 300 | 137.25 | uA | ss_cold | 137.25 | 543.93 | missed on the schematic |
-| low range: output offset after trim; one code chosen at tt for each mismatch sample in this range, held at every corner | at most 1.5 | 0.6916 | mV | ff_hot sample 1 | 0.0034 | 0.6916 | met on the schematic |
-| lg toggled while awake, 20 uA on apd: from the lg edge to vdiff within 2 mV of the new range's level, both directions | at most 1 | 0.0083279 | us | ss_cold | 0.0016132 | 0.0083279 | met on the schematic |
-| low range: least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 56.49 | mV | ff_hot | 56.49 | 103.41 | met on the schematic |
-| low range: supply power, active, no light, trim code 0 | at most 7.2 | 1.7978 | mW | tt | 1.7978 | 1.7978 | met on the schematic |
+| low range: output offset after trim; one code chosen at tt for each mismatch sample in this range, held at every corner | at most 1.5 | 0.6844 | mV | ff_hot sample 6 | 0.0021 | 0.6844 | met on the schematic |
+| lg toggled while awake, 20 uA on apd: from the lg edge to vdiff within 2 mV of the new range's level, both directions | at most 1 | 0.0046915 | us | ss_hot | 0.0010979 | 0.0046915 | met on the schematic |
+| low range: least Vds - Vdsat of the input and cascode units of both amplifiers, tia schematic, code 0 | at least 30 | 56.19 | mV | ff_hot | 56.19 | 103.42 | met on the schematic |
+| low range: supply power, active, no light, trim code 0 | at most 7.2 | 1.8019 | mW | tt | 1.8019 | 1.8019 | met on the schematic |
 | low range: input-referred noise current, 1 kHz to 100 MHz | at most 160 | 154.33 | nA | ss_hot | 119.48 | 154.33 | met on the schematic (stretch) |
 | current drawn from the vcm pin with PD high, at every corner | at most 2 | 24.062 | uA | ff_hot | 4.7877 | 24.062 | missed on the schematic (stretch) |
 | tie_distance | at most 20 | 14.64 | um | tt | 14.64 | 14.64 | met |
@@ -147,15 +156,18 @@ one line with the file that it wrote and its log, or on a failure the tail
 of the log.
 
 `make` builds the netlists from the schematics and from the control
-logic's RTL, which the stock flow synthesizes, places and routes on a 40 um
-block of its own, and
-runs the whole channel at tt. `make model` fits the real-number model at tt
-and compares it with the transistors. `make check` runs the tcltest suite and `signoff run` on each
-configuration in `signoff/`, then prints the pending list; `.ci/run` calls
-it after installing what it needs. On a clean clone with an empty HOME,
-`.ci/run` took 1778 s (30 minutes) on the 8 cores of this machine on
-2026-12-25, 1325 s of it in the rows of `signoff/rumapdfront.toml` and
-400 s in its planted faults.
+logic's RTL, which the stock flow synthesizes, places and routes on a
+40 um block of its own, and runs the whole channel at tt. `make model`
+fits the real-number model at tt and compares it with the transistors.
+`make check` runs the tcltest suite and `signoff run` on each
+configuration in `signoff/`, four simulations at a time, then prints the
+pending list. `.ci/run` calls it after installing what it needs. On a
+clean clone with an empty HOME, `.ci/run` took 3096 s (52 minutes)
+of wall time on the 8 cores of this machine on 2026-12-26, and 10,725 s of
+CPU time, the user and sys time of make and every process under it as
+`/usr/bin/time` gives them, which `.ci/run` prints on its last line. CI
+must stay under 10,000 CPU-seconds, so that it fits its 120 minutes on a
+2-core machine. It is 7 % over, and the pending list says so.
 
 The targets below run outside CI. Every record in `doc/runs/` is named
 after the target that writes it, followed by its corner, and each record
