@@ -122,10 +122,13 @@ $(ROUTED_CDL): $(CTRL_SOURCES)
 	    && for file in 6_final.v 6_final.gds 6_final.cdl; do \
 	        test -s $(ROUTE_RESULTS)/$$file || { echo "the flow wrote no $(ROUTE_RESULTS)/$$file"; exit 1; }; done)
 
-# The macro's instance lists ctrl's ports in the order of the routed CDL.
-build/cells/ctrl.spice: $(ROUTED_CDL) spice/rumapdfront.spice tcl/routed.tcl
+# The instances of ctrl in the macro and in the benches that hold it alone
+# list its ports in the order of the routed CDL.
+CTRL_USERS = spice/rumapdfront.spice benches/ref_restart.sp
+
+build/cells/ctrl.spice: $(ROUTED_CDL) $(CTRL_USERS) tcl/routed.tcl
 	@mkdir -p build/cells
-	$(call logged,netlist,$@,$(LOGS)/routed_ctrl.log,tclsh tcl/routed.tcl $< spice/rumapdfront.spice $@)
+	$(call logged,netlist,$@,$(LOGS)/routed_ctrl.log,tclsh tcl/routed.tcl $< $(CTRL_USERS) $@)
 
 build/gds/ctrl.gds: $(ROUTED_CDL)
 	@mkdir -p build/gds

@@ -662,8 +662,9 @@ built stand on ``signoff/pending``.
        last, and the macro instantiates ctrl by position, so another order
        miswires it without an error.
      - major
-     - ``tcl/routed.tcl`` stops ``make netlists`` when the macro's ctrl
-       instance does not follow the CDL's port order.
+     - ``tcl/routed.tcl`` stops ``make netlists`` when the ctrl instance
+       of the macro or of ``ref_restart``, which holds ctrl without the
+       macro, does not follow the CDL's port order.
      - ``routed.test``; ``make netlists``.
    * - 52
      - Seven estimated wire loads sit in the macro's netlist as cap_cmim

@@ -437,8 +437,8 @@ former bench's within 0.2 uV.
 simulated the routed netlist, whose ports ``write_cdl`` orders
 alphabetically, the bench's instance kept the former order, and at
 ss_hot its operating point failed. The instance now follows the routed
-netlist's order. ``make netlists`` checks only the macro's own instance,
-so a bench that holds ctrl by itself must follow the same order.
+netlist's order, and ``make netlists`` checks the bench's instance as well
+as the macro's against the routed netlist's ports.
 
 1.26 Trim DAC drawn: Metal2 area at the switches
 -------------------------------------------------

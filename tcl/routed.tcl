@@ -37,14 +37,17 @@ proc ::routed::instance_nodes {text instance} {
     return [lrange [lindex $found 0] 1 end-1]
 }
 
-# The macro connects ctrl by position, so its instance must list the CDL's
-# ports in the CDL's order. A bus bit is a node without brackets there
-# (trim[0] is trim0), and the supplies are in lower case.
+# The macro and the benches that hold ctrl without the macro connect it by
+# position, so each instance must list the CDL's ports in the CDL's order. A bus bit is a node without brackets there
+# (trim[0] is trim0), the supplies are in lower case, and a bench may tie
+# vss to its ground node 0.
 proc ::routed::check_order {cdl macro} {
     set ports [lmap port [subckt_ports $cdl ctrl] {
         string tolower [regsub {^(\w+)\[(\d+)\]$} $port {\1\2}]
     }]
-    set nodes [instance_nodes $macro xctrl]
+    set nodes [lmap node [instance_nodes $macro xctrl] {
+        expr {$node eq "0" ? "vss" : $node}
+    }]
     if {$nodes ne $ports} {
         error "xctrl connects ($nodes), the routed ctrl has the ports ($ports)"
     }
@@ -59,14 +62,17 @@ proc ::routed::netlist {text source} {
 
 # ---- command line ----------------------------------------------------------
 proc ::routed::main {argv} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh routed.tcl ROUTED.cdl MACRO.spice OUT.spice"
+    if {[llength $argv] < 3} {
+        puts stderr "usage: tclsh routed.tcl ROUTED.cdl NETLIST ?NETLIST ...? OUT.spice"
         return 2
     }
-    lassign $argv cdl macro out
+    set cdl [lindex $argv 0]
+    set out [lindex $argv end]
     try {
         set text [ngspice::read_text $cdl]
-        check_order $text [ngspice::read_text $macro]
+        foreach netlist [lrange $argv 1 end-1] {
+            check_order $text [ngspice::read_text $netlist]
+        }
     } on error message {
         puts stderr "error: $message"
         return 1
