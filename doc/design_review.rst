@@ -606,8 +606,8 @@ built stand on ``signoff/pending``.
        84 s and moved its pulse transimpedance by 0.003 dB.
        ``.ci/run`` prints its CPU time (user and sys of make and every
        process under it), and the README states it.
-     - ``.ci/run`` on a clean clone on 2026-12-26: 3,096 s of wall time
-       and 10,725 s of CPU time, still 7 % over. The planted faults judged
+     - ``.ci/run`` on a clean clone on 2026-12-26: 2,880 s of wall time
+       and 10,305 s of CPU time, still 3 % over. The planted faults judged
        on the wake row (about 250 s a corner with the channel held), the
        wake bench's 1 ns step and the trim search's neighbour solve are the
        next levers. ``signoff/pending`` row ``ci_cpu_time``.

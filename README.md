@@ -162,12 +162,12 @@ fits the real-number model at tt and compares it with the transistors.
 `make check` runs the tcltest suite and `signoff run` on each
 configuration in `signoff/`, four simulations at a time, then prints the
 pending list. `.ci/run` calls it after installing what it needs. On a
-clean clone with an empty HOME, `.ci/run` took 3096 s (52 minutes)
-of wall time on the 8 cores of this machine on 2026-12-26, and 10,725 s of
+clean clone with an empty HOME, `.ci/run` took 2880 s (48 minutes)
+of wall time on the 8 cores of this machine on 2026-12-26, and 10,305 s of
 CPU time, the user and sys time of make and every process under it as
 `/usr/bin/time` gives them, which `.ci/run` prints on its last line. CI
 must stay under 10,000 CPU-seconds, so that it fits its 120 minutes on a
-2-core machine. It is 7 % over, and the pending list says so.
+2-core machine. It is 3 % over, and the pending list says so.
 
 The targets below run outside CI. Every record in `doc/runs/` is named
 after the target that writes it, followed by its corner, and each record
