@@ -123,8 +123,10 @@ while the bias starts. An input clamp, a PMOS of 200 um from the summing node
 to vss with its gate at 6/9 of vcm, opens about 0.2 V above vcm and takes a
 large APD current in power-down. After pd falls the generator starts, raises
 rdy once its currents are valid, and the control logic releases the hold.
-The output is within 2 mV of its final value at most 0.45 us after the
-release edge (section 4.5).
+The output is within 2 mV of its final value at most 0.48 us after the
+release edge (ss_cold, section 4.2). That figure was taken with the
+generator and the trim DAC from their schematics; the drawn macro wakes
+more slowly, which the project has not yet measured (section 4.5).
 
 3.3 Baseline trim
 -----------------
@@ -156,11 +158,11 @@ Two clamps keep the summing node below vdd. A PMOS of 100 um from the
 summing node to vss, gated by the output, is off while the output sits above
 the summing node and conducts once a large APD current has driven the output
 down. The input clamp of section 3.2 also conducts while awake. Awake,
-pulses of 5 mA for 20 ns keep the summing node at least 40 mV below vdd at
-the five corners, and the output returns to within 2 mV of its baseline 8 to
-12 ns after the pulse (``overload``). In power-down only the input clamp
-works, and 5 mA lifts the summing node above vdd at the slow corners
-(section 6.5).
+pulses of 5 mA for 20 ns with 1 ns edges keep the summing node at least
+34 mV below vdd at the five corners; faster edges leave less margin. The
+output returns to within 2 mV of its baseline 8 to 12 ns after the pulse
+(``overload``). In power-down only the input clamp works, and 5 mA lifts
+the summing node above vdd at the slow corners (section 6.5).
 
 3.5 Gain range
 --------------
@@ -434,6 +436,13 @@ ss_hot the hold opens last, near 0.27 us, and vdiff reaches its band at
 0.45 us (code +15), against 0.30 us before the low range was added. The
 share of each of its parts (the DAC's extra units on vbtp and vbtn, the
 load units on the bias gates) in that delay was not measured apart.
+
+The wake-up figures of this section and of section 4.2 (0.37 us at tt,
+0.48 us at ss_cold, the worst corner) were taken with the generator and the
+trim DAC from their schematics with estimated wire loads and the pair
+extracted. The drawn macro, with its drawn generator, trim DAC and the
+wiring between the blocks, wakes more slowly; the project has not yet
+measured by how much. The 1 us wait of section 6.4 stands.
 
 .. figure:: plots/wake.png
 
@@ -1615,12 +1624,19 @@ detector of section 3.3 the restart bench finds no second state at any
 corner (worst 0.0017 mV against 10 mV), and the trim step read in all 120
 trim runs lies between 0.84 and 1.12 mV.
 
-The crossings of the ranges (``make crossings``, extracted pair, recorded
-in ``doc/runs/`` on 2026-12-25, before the repairs above) were run again with the low range, and its ``ac_low``,
-``step_low`` and ``range_change`` benches were added to them. Every row is
-met at the six crossings but the power-down clamp at 5 mA, with little
-margin in two places: the main range's overshoot is 4.93 % with ss
-transistors and bcs passives at -20 C (limit 5 %), and the low range's
-transimpedance there is 54.71 dBohm (limit 54.5). The case of ss
-transistors with bcs passives at -20 C that once missed the power-down
-clamp at 1 mA is kept in ``signoff/crossing.toml``.
+The crossings of the ranges (``make crossings``, recorded in ``doc/runs/``
+on 2026-12-25, before the repairs above) were run with the low range's
+``ac_low``, ``step_low`` and ``range_change`` benches among them, on the
+pair alone extracted, with the generator and the trim DAC from their
+schematics and estimated wire loads. There every row is met at the six
+crossings but the power-down clamp at 5 mA, with little margin in two
+places: the main range's overshoot is 4.93 % with ss transistors and bcs
+passives at -20 C (limit 5 %), and the low range's transimpedance there is
+54.71 dBohm (limit 54.5). On the drawn macro extracted whole, with the
+wiring between the blocks, the main range's overshoot at that crossing (ss
+transistors, bcs passives, -20 C, 1.08 V, code 0) fails the 5 % row in a
+run of the ``step`` bench's method outside the sign-off (design failures,
+section 1.29). ``make crossings`` has not been run on the drawn macro, and
+the failing case stands on the project's pending list until it is. The
+case of ss transistors with bcs passives at -20 C that once missed the
+power-down clamp at 1 mA is kept in ``signoff/crossing.toml``.

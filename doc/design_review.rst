@@ -776,3 +776,10 @@ built stand on ``signoff/pending``.
        straps, which join the DAC's supply spines and the macro's Metal5
        straps.
      - LVS of ``signoff/rumapdfront_top.toml``.
+   * - 64
+     - The datasheet gave the sign-off netlist's wake-up and crossing
+       figures for the drawn macro, which wakes slower and exceeds 5 %
+       overshoot at ss_bcs_cold, and an overload margin without edges.
+     - moderate
+     - Documents corrected; failure note 1.29.
+     - ``signoff/pending`` row ``macro_core``.

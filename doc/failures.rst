@@ -497,3 +497,33 @@ of their own. The ties from the outputs to the feedback nodes started on
 the feedback capacitors' bottom plates at a height where the plates have
 already ended, except for a tab 1 um wide at x = -11.1 and +11.1 um in the
 pair's coordinates. The ties now start on the tabs, and LVS matches.
+
+1.29 Datasheet gave the sign-off netlist's figures for the drawn macro
+----------------------------------------------------------------------
+
+The datasheet stated three figures of the sign-off netlist, where the
+generator and the trim DAC are schematics with estimated wire loads and
+the pair alone is extracted, as figures of the drawn macro. Runs of the
+benches' methods on the whole macro extracted, made on 2026-12-26 outside
+the sign-off and not kept in ``doc/runs/``, found them false there:
+
+- Overshoot with ss transistors, bcs passives and -20 C at 1.08 V, code 0,
+  lg low (``step``'s method, 10 uA, 1 ns edge): 5.12 % against 5 % on the
+  macro, 4.93 % on the sign-off netlist. With a 100 ps edge the macro gives
+  5.26 % on the rising and 5.36 % on the falling edge. The five corners
+  hold on the macro, 3.51 % at worst (ff_hot).
+- Wake-up with 10 uA on ``apd`` and code -15 (``wake``'s method): 0.52 us
+  at tt and 0.68 us at ss_cold on the macro, 0.374 and 0.478 us on the
+  sign-off netlist.
+- Awake overload margin at ss_cold (``overload``'s method, 5 mA for 20 ns):
+  33.9 mV on the macro and 35.0 mV on the sign-off netlist with 1 ns edges,
+  about 5 mV on either with 0.5 ns edges. The datasheet's 40 mV gave no
+  edge and was above the sign-off run's 34 mV.
+
+The cause is that the crossings ran on the pair alone, before the macro was
+drawn, and only the pulse transimpedance at tt runs on the whole macro
+extracted. The datasheet now gives the wake-up and crossing figures as the
+sign-off netlist's, says that the drawn macro fails the overshoot row at
+that crossing and wakes more slowly, and gives the overload margin with
+its edges. The crossing case stands on the pending list with the drawn
+core.
