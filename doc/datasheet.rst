@@ -124,9 +124,8 @@ to vss with its gate at 6/9 of vcm, opens about 0.2 V above vcm and takes a
 large APD current in power-down. After pd falls the generator starts, raises
 rdy once its currents are valid, and the control logic releases the hold.
 The output is within 2 mV of its final value at most 0.48 us after the
-release edge (ss_cold, section 4.2). That figure was taken with the
-generator and the trim DAC from their schematics; the drawn macro wakes
-more slowly, which the project has not yet measured (section 4.5).
+release edge (ss_cold) in the sign-off run of section 4.2; the drawn macro
+wakes more slowly (section 4.5).
 
 3.3 Baseline trim
 -----------------
@@ -437,12 +436,11 @@ ss_hot the hold opens last, near 0.27 us, and vdiff reaches its band at
 share of each of its parts (the DAC's extra units on vbtp and vbtn, the
 load units on the bias gates) in that delay was not measured apart.
 
-The wake-up figures of this section and of section 4.2 (0.37 us at tt,
-0.48 us at ss_cold, the worst corner) were taken with the generator and the
-trim DAC from their schematics with estimated wire loads and the pair
-extracted. The drawn macro, with its drawn generator, trim DAC and the
-wiring between the blocks, wakes more slowly; the project has not yet
-measured by how much. The 1 us wait of section 6.4 stands.
+The wake-up figures of this section and of section 4.2 (0.37 us at tt, 0.48
+us at ss_cold, the worst corner) come from the sign-off run of section 4.2,
+with the generator and the trim DAC from their schematics. The drawn macro
+wakes more slowly; the project has not yet measured by how much. The 1 us
+wait of section 6.4 stands.
 
 .. figure:: plots/wake.png
 
@@ -1627,16 +1625,16 @@ trim runs lies between 0.84 and 1.12 mV.
 The crossings of the ranges (``make crossings``, recorded in ``doc/runs/``
 on 2026-12-25, before the repairs above) were run with the low range's
 ``ac_low``, ``step_low`` and ``range_change`` benches among them, on the
-pair alone extracted, with the generator and the trim DAC from their
-schematics and estimated wire loads. There every row is met at the six
-crossings but the power-down clamp at 5 mA, with little margin in two
-places: the main range's overshoot is 4.93 % with ss transistors and bcs
-passives at -20 C (limit 5 %), and the low range's transimpedance there is
-54.71 dBohm (limit 54.5). On the drawn macro extracted whole, with the
-wiring between the blocks, the main range's overshoot at that crossing (ss
-transistors, bcs passives, -20 C, 1.08 V, code 0) fails the 5 % row in a
-run of the ``step`` bench's method outside the sign-off (design failures,
-section 1.29). ``make crossings`` has not been run on the drawn macro, and
-the failing case stands on the project's pending list until it is. The
-case of ss transistors with bcs passives at -20 C that once missed the
-power-down clamp at 1 mA is kept in ``signoff/crossing.toml``.
+netlist of these rows, where the pair alone is extracted. There every row is
+met at the six crossings but the power-down clamp at 5 mA, with little
+margin in two places: the main range's overshoot is 4.93 % with ss
+transistors and bcs passives at -20 C (limit 5 %), and the low range's
+transimpedance there is 54.71 dBohm (limit 54.5). On the drawn macro
+extracted whole, with the wiring between the blocks, the main range's
+overshoot at that crossing (ss transistors, bcs passives, -20 C, 1.08 V,
+code 0) fails the 5 % row in a run of the ``step`` bench's method outside
+the sign-off (design failures, section 1.29). ``make crossings`` has not
+been run on the drawn macro, and the failing case stands on the project's
+pending list until it is. The case of ss transistors with bcs passives at
+-20 C that once missed the power-down clamp at 1 mA is kept in
+``signoff/crossing.toml``.

@@ -522,8 +522,6 @@ the sign-off and not kept in ``doc/runs/``, found them false there:
 
 The cause is that the crossings ran on the pair alone, before the macro was
 drawn, and only the pulse transimpedance at tt runs on the whole macro
-extracted. The datasheet now gives the wake-up and crossing figures as the
-sign-off netlist's, says that the drawn macro fails the overshoot row at
-that crossing and wakes more slowly, and gives the overload margin with
-its edges. The crossing case stands on the pending list with the drawn
-core.
+extracted. The datasheet's sections 3.2, 3.4, 4.5 and 9 now say which
+netlist each figure comes from and give the overload margin's edges, and
+the crossing case stands on the pending list with the drawn core.
