@@ -607,8 +607,8 @@ built stand on ``signoff/pending``.
        ``.ci/run`` prints its CPU time (user and sys of make and every
        process under it), and the README states it.
      - ``.ci/run`` on a clean clone on 2026-12-26: 2,880 s of wall time
-       and 10,305 s of CPU time, still 3 % over; a later run of a commit
-       that changed only documents took 21,438 s. The planted faults judged
+       and 10,305 s of CPU time, still 3 % over; two later runs of commits
+       that changed only documents took 21,438 and 20,884 s. The planted faults judged
        on the wake row (about 250 s a corner with the channel held), the
        wake bench's 1 ns step and the trim search's neighbour solve are the
        next levers. ``signoff/pending`` row ``ci_cpu_time``.

@@ -165,12 +165,13 @@ pending list. `.ci/run` calls it after installing what it needs. On a
 clean clone with an empty HOME, `.ci/run` took 2880 s (48 minutes)
 of wall time on the 8 cores of this machine on 2026-12-26, and 10,305 s of
 CPU time, the user and sys time of make and every process under it as
-`/usr/bin/time` gives them, which `.ci/run` prints on its last line. A
-later run on 2026-12-26, on a clean clone of a commit that changed only
-documents, took 6,010 s of wall time and 21,438 s of CPU time on a machine
-of the same kind; the cause of the difference was not found. CI must stay
-under 10,000 CPU-seconds, so that it fits its 120 minutes on a 2-core
-machine. It is over in both runs, and the pending list says so.
+`/usr/bin/time` gives them, which `.ci/run` prints on its last line. Two
+later runs on 2026-12-26, on clean clones of commits that changed only
+documents, took 6,010 and 5,785 s of wall time and 21,438 and 20,884 s of
+CPU time on a machine of the same kind; the cause of the difference was
+not found. CI must stay under 10,000 CPU-seconds, so that it fits its 120
+minutes on a 2-core machine. It is over in all three runs, and the pending
+list says so.
 
 The targets below run outside CI. Every record in `doc/runs/` is named
 after the target that writes it, followed by its corner, and each record
